@@ -1,0 +1,440 @@
+# ----------------------------------------------------------------------------
+# measure.py  edge timing, frequency, drift and margin measurements
+# ----------------------------------------------------------------------------
+"""Measurements on ngspice output used by the command benches.
+
+Every function raises MeasureError when its input is missing, garbled or too
+short to give the figure asked for; none returns a default.
+"""
+import math
+import pathlib
+
+TARGET_MHZ = 4.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- waveforms
+def read_columns(path, columns):
+    """Read an ngspice 'wrdata' file: pairs of (time, value) columns.
+
+    Returns a list of `columns` value lists, all sharing the first time axis,
+    preceded by that time list.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"waveform file missing: {path}")
+    times, traces = [], [[] for _ in range(columns)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: expected {2 * columns} columns, got {len(fields)}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from error
+        if any(math.isnan(value) for value in numbers):
+            raise MeasureError(f"{path}:{number}: nan in waveform")
+        times.append(numbers[0])
+        for index in range(columns):
+            traces[index].append(numbers[2 * index + 1])
+    if len(times) < 3:
+        raise MeasureError(f"{path}: waveform has {len(times)} points")
+    return [times] + traces
+
+
+def crossings(times, values, level, direction):
+    """Interpolated times where values cross level; direction 'rise' or 'fall'."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"unknown direction {direction!r}")
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("time and value lists differ in length or are too short")
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if direction == "rise" and before < level <= after or direction == "fall" and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def period(times, values, level, periods, direction="rise"):
+    """Mean period over the last `periods` full cycles between like edges."""
+    edges = crossings(times, values, level, direction)
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} {direction} edges, need {periods + 1} for {periods} periods")
+    return (edges[-1] - edges[-1 - periods]) / periods
+
+
+def frequency_mhz(times, values, level, periods):
+    return 1e-6 / period(times, values, level, periods)
+
+
+def half_periods(times, values, level):
+    """Durations between successive edges of either sense, in order."""
+    edges = sorted(crossings(times, values, level, "rise") + crossings(times, values, level, "fall"))
+    return [later - earlier for earlier, later in zip(edges, edges[1:])]
+
+
+def mean_between(times, values, start, stop):
+    """Time average of a piecewise-linear record from start to stop."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("time and value lists differ in length or are too short")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty or outside the record")
+    points = [start] + [time for time in times if start < time < stop] + [stop]
+    heights = [value_at(times, values, time) for time in points]
+    area = sum((later - earlier) * (low + high) / 2
+               for earlier, later, low, high in zip(points, points[1:], heights, heights[1:]))
+    return area / (stop - start)
+
+
+# ---------------------------------------------------------------- frequency figures
+def error_pct(frequency, reference=TARGET_MHZ):
+    if reference <= 0:
+        raise MeasureError("reference frequency must be positive")
+    return (frequency / reference - 1.0) * 100.0
+
+
+def drift_pct(frequencies, trimmed):
+    """Largest change from the trimmed frequency, in percent (magnitude)."""
+    if not frequencies:
+        raise MeasureError("no frequencies for drift")
+    return max(abs(error_pct(value, trimmed)) for value in frequencies)
+
+
+def accuracy_pct(frequencies, target=TARGET_MHZ):
+    """Largest error from the target frequency, in percent (magnitude)."""
+    if not frequencies:
+        raise MeasureError("no frequencies for accuracy")
+    return max(abs(error_pct(value, target)) for value in frequencies)
+
+
+def steps_pct(frequency_by_code, pairs):
+    """Frequency decrease in percent from code a to code b for each (a, b)."""
+    steps = []
+    for lower, upper in pairs:
+        if lower not in frequency_by_code or upper not in frequency_by_code:
+            raise MeasureError(f"step {lower}-{upper}: frequency missing")
+        before, after = frequency_by_code[lower], frequency_by_code[upper]
+        steps.append((before - after) / before * 100.0)
+    return steps
+
+
+# ---------------------------------------------------------------- trim by linearity
+def code_for_period(period_low, period_high, target_period, codes=127):
+    """Code where the period, linear in code between code 0 and `codes`, meets the target."""
+    if period_high <= period_low:
+        raise MeasureError("period does not rise with code")
+    code = (target_period - period_low) / (period_high - period_low) * codes
+    return min(max(int(round(code)), 0), codes)
+
+
+def nearest(frequency_by_code, target=TARGET_MHZ):
+    """Code whose frequency lies nearest the target."""
+    if not frequency_by_code:
+        raise MeasureError("no codes measured")
+    return min(sorted(frequency_by_code), key=lambda code: abs(frequency_by_code[code] - target))
+
+
+# ---------------------------------------------------------------- margins
+def least_margin(margins):
+    """The smallest (name, value) of a mapping of margins."""
+    if not margins:
+        raise MeasureError("no margins")
+    name = min(margins, key=lambda key: margins[key])
+    return name, margins[name]
+
+
+# ---------------------------------------------------------------- reversals
+def value_at(times, values, time):
+    """Linear interpolation of values at one time inside the record."""
+    if not times or time < times[0] or time > times[-1]:
+        raise MeasureError(f"time {time:.4g} outside the record")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            earlier, later = times[index - 1], times[index]
+            if later == earlier:
+                return values[index]
+            share = (time - earlier) / (later - earlier)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def _line(times, values, start, stop, samples=8):
+    """Least-squares line through evenly spaced samples between start and stop."""
+    points = [start + (stop - start) * index / (samples - 1) for index in range(samples)]
+    heights = [value_at(times, values, point) for point in points]
+    mean_t = sum(points) / samples
+    mean_v = sum(heights) / samples
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(points, heights)) / sum(
+        (t - mean_t) ** 2 for t in points)
+    return slope, mean_v - slope * mean_t
+
+
+def reversal_steps(times, values, edges, gap, span):
+    """Jump of a ramp at each reversal edge: the line fitted after the edge
+    minus the line fitted before it, both taken at the edge."""
+    if gap <= 0 or span <= 0:
+        raise MeasureError("gap and span must be positive")
+    steps = []
+    for edge in edges:
+        if edge - gap - span < times[0] or edge + gap + span > times[-1]:
+            continue
+        slope_before, offset_before = _line(times, values, edge - gap - span, edge - gap)
+        slope_after, offset_after = _line(times, values, edge + gap, edge + gap + span)
+        steps.append((slope_after * edge + offset_after) - (slope_before * edge + offset_before))
+    if not steps:
+        raise MeasureError("no reversal with room on both sides")
+    return steps
+
+
+def decision_delays(times, ramp, threshold, edges, direction, lookback):
+    """Delay from the ramp crossing the threshold (as it stood just before each
+    edge) to that edge.  direction is the ramp's: 'rise' or 'fall'."""
+    delays = []
+    for edge in edges:
+        if edge - lookback < times[0]:
+            continue
+        level = value_at(times, threshold, edge - lookback / 20)
+        window = [index for index, time in enumerate(times) if edge - lookback <= time <= edge]
+        if len(window) < 2:
+            raise MeasureError("record too coarse around an edge")
+        start, stop = window[0], window[-1] + 1
+        found = crossings(times[start:stop], ramp[start:stop], level, direction)
+        if not found:
+            raise MeasureError(f"ramp does not cross the threshold before the edge at {edge:.4g}")
+        delays.append(edge - found[-1])
+    if not delays:
+        raise MeasureError("no edge to measure a delay at")
+    return delays
+
+
+# ---------------------------------------------------------------- loop gain
+def unwrap_degrees(phases):
+    """Remove 360-degree jumps from a phase list in degrees."""
+    if not phases:
+        raise MeasureError("no phase points")
+    result = [phases[0]]
+    for value in phases[1:]:
+        step = value - result[-1]
+        step -= 360.0 * round(step / 360.0)
+        result.append(result[-1] + step)
+    return result
+
+
+def phase_margin(frequencies, loop_gain):
+    """Crossover frequency (Hz) and phase margin (deg) of a negative-feedback
+    loop gain T(f) given as complex numbers, T positive at DC.  The margin is
+    180 deg plus the unwrapped phase of T at its first unity-gain crossing
+    from above.  T must start between -120 and 60 deg (a plain or an
+    integrating loop); anything else is positive feedback and fails."""
+    if len(frequencies) != len(loop_gain) or len(frequencies) < 3:
+        raise MeasureError("loop gain record too short")
+    magnitudes = [abs(value) for value in loop_gain]
+    if magnitudes[0] <= 1.0:
+        raise MeasureError("loop gain below unity at the lowest frequency")
+    phases = unwrap_degrees([math.degrees(math.atan2(value.imag, value.real)) for value in loop_gain])
+    if not -120.0 < phases[0] < 60.0:
+        raise MeasureError(f"loop gain phase {phases[0]:.0f} deg at the lowest frequency: not negative feedback")
+    for index in range(1, len(frequencies)):
+        if magnitudes[index - 1] > 1.0 >= magnitudes[index]:
+            low, high = math.log10(magnitudes[index - 1]), math.log10(magnitudes[index])
+            share = low / (low - high)
+            log_f = math.log10(frequencies[index - 1]) + share * (
+                math.log10(frequencies[index]) - math.log10(frequencies[index - 1]))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 10 ** log_f, 180.0 + phase
+    raise MeasureError("loop gain never crosses unity")
+
+
+def lag_degrees(frequencies, response, frequency):
+    """Phase lag (deg, positive for a lag) of a response at one frequency,
+    relative to its phase at the lowest frequency."""
+    if len(frequencies) != len(response) or len(frequencies) < 3:
+        raise MeasureError("response record too short")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{frequency:.4g} Hz lies outside the record")
+    if any(value == 0 for value in response):
+        raise MeasureError("response is zero")
+    phases = unwrap_degrees([math.degrees(math.atan2(value.imag, value.real)) for value in response])
+    for index in range(1, len(frequencies)):
+        if frequencies[index] >= frequency:
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            share = 0.0 if high == low else (math.log10(frequency) - low) / (high - low)
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return phases[0] - phase
+    raise MeasureError("frequency not reached")
+
+
+def equivalent_pole_hz(frequency, lag):
+    """The single real pole that lags by `lag` degrees at `frequency`."""
+    if not 0.0 < lag < 90.0:
+        raise MeasureError(f"a lag of {lag:.3g} deg fits no single pole")
+    return frequency / math.tan(math.radians(lag))
+
+
+def pole_hz(frequencies, response):
+    """First frequency where |response| falls 3 dB below its low-frequency value."""
+    if len(frequencies) != len(response) or len(frequencies) < 3:
+        raise MeasureError("response record too short")
+    reference = abs(response[0])
+    if reference == 0:
+        raise MeasureError("response is zero at the lowest frequency")
+    level = reference / math.sqrt(2.0)
+    for index in range(1, len(frequencies)):
+        if abs(response[index - 1]) > level >= abs(response[index]):
+            low, high = abs(response[index - 1]), abs(response[index])
+            share = (low - level) / (low - high)
+            return frequencies[index - 1] + share * (frequencies[index] - frequencies[index - 1])
+    raise MeasureError("response never falls 3 dB")
+
+
+# ---------------------------------------------------------------- decision path
+def slope_before(times, values, time, span):
+    """Mean slope of values over the span that ends at time."""
+    if span <= 0:
+        raise MeasureError("span must be positive")
+    return (value_at(times, values, time) - value_at(times, values, time - span)) / span
+
+
+def largest_spread(groups):
+    """Largest max - min within any group of a mapping of value lists."""
+    if not groups:
+        raise MeasureError("no groups for a spread")
+    spreads = []
+    for name, values in groups.items():
+        if len(values) < 2:
+            raise MeasureError(f"group {name} has {len(values)} values, need two for a spread")
+        spreads.append(max(values) - min(values))
+    return max(spreads)
+
+
+# ---------------------------------------------------------------- headroom and switches
+def conducting_margins(margins, currents, floor):
+    """The margins of the devices whose current magnitude is floor or more;
+    devices that carry no current by design (power-down switches) drop out."""
+    if floor <= 0:
+        raise MeasureError("current floor must be positive")
+    if not margins:
+        raise MeasureError("no margins")
+    missing = [name for name in margins if name not in currents]
+    if missing:
+        raise MeasureError(f"no current for {missing[0]}")
+    kept = {name: value for name, value in margins.items() if abs(currents[name]) >= floor}
+    if not kept:
+        raise MeasureError(f"no device carries {floor:.3g} A or more")
+    return kept
+
+
+def on_resistance(conductances):
+    """Resistance of switch halves in parallel, from their conductances."""
+    if not conductances:
+        raise MeasureError("no conductance for a switch")
+    if any(not value >= 0 for value in conductances):
+        raise MeasureError(f"negative or unread conductance in {conductances}")
+    total = sum(conductances)
+    if total == 0:
+        raise MeasureError("switch does not conduct")
+    return 1.0 / total
+
+
+def worst_on_resistance(states):
+    """Highest on-resistance of one switch over the states where it is on,
+    each state a list of its halves' conductances."""
+    if not states:
+        raise MeasureError("no state for a switch")
+    return max(on_resistance(conductances) for conductances in states)
+
+
+def lead_time_constant(frequency, response):
+    """R*C of a capacitor C charged through R from a moving node, from the
+    response of the R-C junction to that node, j*w*R*C while w*R*C is small."""
+    if not frequency > 0:
+        raise MeasureError("frequency must be positive")
+    if not response.imag > 0:
+        raise MeasureError(f"response {response:.4g} does not lead")
+    if abs(response) > 0.1:
+        raise MeasureError(f"response {abs(response):.3g} is not small: frequency too high for a lead")
+    return response.imag / (2 * math.pi * frequency)
+
+
+def settling_times(times, values, edges, tolerance, guard):
+    """Time from each edge until values stay within tolerance of the level
+    they hold `guard` before the next edge.  The last edge has no next one
+    and is not measured; edges must be in order."""
+    if tolerance <= 0 or guard <= 0:
+        raise MeasureError("tolerance and guard must be positive")
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} edges, need two for one settling time")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("edges are not in order")
+    found = []
+    for edge, following in zip(edges, edges[1:]):
+        end = following - guard
+        if end <= edge:
+            raise MeasureError(f"edges at {edge:.4g} and {following:.4g} are closer than the guard")
+        final = value_at(times, values, end)
+        inside = [(time, value) for time, value in zip(times, values) if edge < time < end]
+        points = [(edge, value_at(times, values, edge))] + inside + [(end, final)]
+        settled = edge
+        for (time_a, value_a), (time_b, value_b) in zip(points, points[1:]):
+            if abs(value_a - final) > tolerance:
+                # out of the band at the segment's start: still out at its end, or entering on the way
+                error_a, error_b = abs(value_a - final), abs(value_b - final)
+                if error_b > tolerance:
+                    settled = time_b
+                else:
+                    share = (error_a - tolerance) / (error_a - error_b)
+                    settled = time_a + share * (time_b - time_a)
+        found.append(settled - edge)
+    return found
+
+
+# ---------------------------------------------------------------- double injection
+def read_point(path, columns):
+    """The one row of an ngspice 'wrdata' file written after an operating
+    point: `columns` values, each after its scale column."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"operating-point file missing: {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: expected one row, got {len(rows)}")
+    if len(rows[0]) != 2 * columns:
+        raise MeasureError(f"{path}: expected {2 * columns} columns, got {len(rows[0])}")
+    try:
+        numbers = [float(field) for field in rows[0]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: not a number in the row") from error
+    if any(math.isnan(value) for value in numbers):
+        raise MeasureError(f"{path}: nan in the operating point")
+    return numbers[1::2]
+
+
+def double_injection(driven, entry, through, injected=1.0):
+    """Loop gain T of a loop opened at one point by a series voltage probe
+    (from the driven side to the entry side) and a shunt current probe into
+    the entry side, each excited alone (Middlebrook).  driven and entry are
+    the two sides' voltages under the voltage probe; through is the voltage
+    probe's ngspice current (entry side to driven side) under the current
+    probe of `injected` amperes.  T is positive at DC for negative feedback."""
+    if not len(driven) == len(entry) == len(through) or not driven:
+        raise MeasureError("injection records differ in length or are empty")
+    if injected == 0:
+        raise MeasureError("no current injected")
+    gains = []
+    for side, other, current in zip(driven, entry, through):
+        if other == 0 or current == injected:
+            raise MeasureError("injection record has a zero response")
+        by_voltage = -side / other
+        by_current = current / (injected - current)
+        denominator = by_voltage + by_current + 2
+        if denominator == 0:
+            raise MeasureError("injection ratios give no loop gain")
+        gains.append((by_voltage * by_current - 1) / denominator)
+    return gains

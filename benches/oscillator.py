@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# oscillator.py  whole-oscillator transients for the command benches
+# ----------------------------------------------------------------------------
+"""Runs the oscillator (ip/pc_top.spice on the listed cells) at one code,
+temperature and supply, inside a signoff command bench, and measures it.
+
+The header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.  The
+corner's temperature and supply are read from the header and replaced there
+when a point asks for others.
+"""
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+# ---------------------------------------------------------------- timing
+START_US = 6.0        # en rising to a settled, released oscillator, every corner
+POWER_UP = 100e-9     # supply ramp from 0 V that starts every default run
+EN_RISE = 200e-9      # en rises here, 2 ns edge
+GUARD_US = 30.0       # a run that has not counted its edges by then has failed
+EDGES = 8             # clk rising edges before a run stops; the first periods settle
+PERIODS = 3           # full clk periods averaged per frequency, the last ones
+STEP_NS = 0.5         # print step
+MAX_STEP_NS = 2.0     # largest time step; trtol=1 in the options keeps edges exact
+CLOCK_LOAD_UM = 8.2   # cap_cmim side for about 100 fF on clk
+OUTPUTS = ("clk", "xtop.outp", "xtop.q", "xtop.vth", "xtop.run", "vdd")
+
+
+class Corner:
+    """The corner a command bench runs at, from signoff's environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.header_path = pathlib.Path(environ["SIGNOFF_HEADER"])
+            self.netlist_path = pathlib.Path(environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise measure.MeasureError(f"not run by signoff: {error.args[0]} is not set") from error
+        self.header = self.header_path.read_text()
+        temps = re.findall(r"^\.temp\s+(\S+)", self.header, re.M)
+        supplies = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", self.header, re.M)
+        if len(temps) != 1 or len(supplies) != 1:
+            raise measure.MeasureError("header has no single .temp and .param vdd line")
+        if float(temps[0]) != self.temp or float(supplies[0]) != self.vdd:
+            raise measure.MeasureError("header disagrees with SIGNOFF_TEMP or SIGNOFF_VDD")
+
+    def header_at(self, temp=None, vdd=None):
+        temp = self.temp if temp is None else temp
+        vdd = self.vdd if vdd is None else vdd
+        text = re.sub(r"^\.temp\s+\S+", f".temp {temp:g}", self.header, flags=re.M)
+        return re.sub(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text, flags=re.M)
+
+
+def code_sources(code):
+    if not 0 <= code <= 127:
+        raise measure.MeasureError(f"code {code} out of range")
+    lines = []
+    for bit in range(7):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"vt{bit} tx{bit} 0 {level}")
+        lines.append(f"rt{bit} tx{bit} t{bit} 1k")
+    return lines
+
+
+def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=None,
+         outputs=OUTPUTS, initial=None):
+    """The oscillator deck, outputs written to clk.txt.  By default every node
+    starts at 0 V (uic), the supply ramps up in POWER_UP with en low, en rises
+    at EN_RISE, and the run stops at the EDGES-th clk rising edge; with
+    stop_us it runs to that time instead.  supply and enable take PWL pairs
+    (time s, volts).  initial maps nets to volts held while an operating
+    point is found (.ic), in place of the start from 0 V."""
+    vdd = corner.vdd if vdd is None else vdd
+    if stop_us is None:
+        stop_us = GUARD_US
+        counting = ["stop when v(edges_done) > 0.5", "run"]
+    else:
+        counting = ["run"]
+    supply = [(0, 0), (POWER_UP, vdd)] if supply is None else supply
+    enable = [(0, 0), (EN_RISE, 0), (EN_RISE + 2e-9, vdd)] if enable is None else enable
+    lines = [f"pintail-clock oscillator, code {code}", corner.header_at(temp, vdd),
+             f".include {corner.netlist_path}", f".include {ROOT}/ip/pc_top.spice",
+             "vsup vdd 0 " + pwl(supply),
+             "ven enx 0 " + pwl(enable),
+             "ren enx en 1k",
+             "xwen en 0 cparasitic c=50f",
+             "* the reference: a filtered bandgap tap, 10 kohm and 1 pF",
+             "vrefs vrx 0 0.3",
+             "rref vrx vref 10k",
+             "xcref vref 0 cap_cmim w=25.8u l=25.8u"]
+    lines += code_sources(code)
+    vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in outputs)
+    lines += [f"xload clk 0 cap_cmim w={CLOCK_LOAD_UM}u l={CLOCK_LOAD_UM}u",
+              "xtop vdd 0 en vref t0 t1 t2 t3 t4 t5 t6 clk pc_top"]
+    if stop_us == GUARD_US:
+        lines += edge_counter()
+    if initial:
+        lines.append(".ic " + " ".join(f"v({net})={volts:.4g}" for net, volts in initial.items()))
+    saved = vectors + "".join(f" v({name})" for name in ("clk", "xtop.run") if name not in outputs)
+    if stop_us == GUARD_US:
+        saved += " v(edges_done)"
+    lines += [f".save {saved} i(vsup)",
+              f".tran {STEP_NS}n {stop_us}u 0 {MAX_STEP_NS}n" + ("" if initial else " uic"),
+              ".control"] + counting + [
+              f"wrdata clk.txt {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def other_method(text):
+    """The deck with its .option method swapped between trap and gear."""
+    for current, other in (("method=trap", "method=gear"), ("method=gear", "method=trap")):
+        if current in text:
+            return text.replace(current, other), other
+    raise measure.MeasureError("the deck names no integration method")
+
+
+def edge_counter():
+    """XSPICE ripple counter on clk, held reset while en is low, that raises
+    edges_done at the EDGES-th rising edge.  It decides only when the run
+    stops, with one ngspice stop and no resume (a resume after a stop near a fast edge can fail with
+    'timestep too small'); it drives nothing of the macro, and its bridge
+    input draws no current from clk."""
+    # bit k of a ripple counter first rises at count 2**k
+    stages = EDGES.bit_length()
+    if 1 << (stages - 1) != EDGES:
+        raise measure.MeasureError(f"edge count {EDGES} is not a power of two")
+    lines = ["* run length: count clk rising edges",
+             "aclk [clk] [clk_d] clk_bridge",
+             ".model clk_bridge adc_bridge(in_low=0.45 in_high=0.55)",
+             "aen [en] [en_d] clk_bridge",
+             "aoff en_d count_reset count_not",
+             ".model count_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+             "aone count_one count_high",
+             ".model count_high d_pullup(load=1e-15)",
+             "azero count_zero count_low",
+             ".model count_low d_pulldown(load=1e-15)",
+             ".model count_tff d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
+             "rise_delay=1e-12 fall_delay=1e-12)"]
+    source = "clk_d"
+    for stage in range(stages):
+        lines.append(f"acount{stage} count_one {source} count_zero count_reset "
+                     f"count_q{stage} count_qb{stage} count_tff")
+        source = f"count_qb{stage}"
+    lines += [f"adone [count_q{stages - 1}] [edges_done] done_bridge",
+              ".model done_bridge dac_bridge(out_low=0 out_high=1)"]
+    return lines
+
+
+def pwl(pairs):
+    return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs) + ")"
+
+
+def run_point(corner, code, temp=None, vdd=None, label=None, **options):
+    """One transient; returns its waveforms (time, clk, outp, q, vth, run, vdd).
+
+    A run that ngspice abandons with 'timestep too small' is run once more
+    with the other integration method (trapezoidal and gear each fail on a
+    few points of this circuit that the other passes); the second failure
+    stands."""
+    label = label or f"code{code}"
+    folder = corner.folder / label
+    text = deck(corner, code, temp, vdd, **options)
+    try:
+        spice.run(text, folder)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        swapped = other_method(text)
+        print(f"# {label}: timestep too small, run again with {swapped[1]}")
+        spice.run(swapped[0], folder)
+    return measure.read_columns(folder / "clk.txt", len(options.get("outputs", OUTPUTS)))
+
+
+def frequency(waves, vdd):
+    times, clk = waves[0], waves[1]
+    return measure.frequency_mhz(times, clk, vdd / 2, PERIODS)
+
+
+def reversal_figures(waves, vdd):
+    """Outp step at each reversal (mV) and decision delays (ns) after start-up."""
+    times, _, outp, q, vth = waves[:5]
+    settle = times[-1] - (PERIODS + 1) * 300e-9
+    falls = [t for t in measure.crossings(times, q, vdd / 2, "fall") if t > settle]
+    rises = [t for t in measure.crossings(times, q, vdd / 2, "rise") if t > settle]
+    steps = measure.reversal_steps(times, outp, sorted(falls + rises), gap=4e-9, span=20e-9)
+    delays = measure.decision_delays(times, outp, vth, falls, "rise", lookback=40e-9)
+    delays += measure.decision_delays(times, outp, vth, rises, "fall", lookback=40e-9)
+    return [abs(step) * 1e3 for step in steps], [delay * 1e9 for delay in delays]

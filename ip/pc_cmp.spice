@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* pc_cmp.spice  continuous-time comparator with small hysteresis
+* ----------------------------------------------------------------------------
+.subckt pc_cmp vdd vss en inp inn icmp cp cn
+
+* bias diode for icmp and enable
+xmb   icmp icmp vss  vss sg13_lv_nmos w=4u  l=1u ng=1
+xme1  enb  en   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xme2  enb  en   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmoff icmp enb  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* preamplifier, 15 uA, rppd loads for a gain that holds over temperature
+xmt1  tail1 icmp vss vss sg13_lv_nmos w=12u l=1u ng=3
+xm1   p1   inp  tail1 vss sg13_lv_nmos w=4u l=0.5u ng=2
+xm2   p2   inn  tail1 vss sg13_lv_nmos w=4u l=0.5u ng=2
+xr1   vdd  p1   vss  rppd w=0.5u l=70u b=0
+xr2   vdd  p2   vss  rppd w=0.5u l=70u b=0
+
+* hysteretic stage, 20 uA, diode and cross-coupled PMOS loads
+xmt2  tail2 icmp vss vss sg13_lv_nmos w=16u l=1u ng=4
+xm3   a    p1   tail2 vss sg13_lv_nmos w=4u l=0.25u ng=2
+xm4   b    p2   tail2 vss sg13_lv_nmos w=4u l=0.25u ng=2
+xm5   a    a    vdd  vdd sg13_lv_pmos w=2u   l=0.25u ng=1
+xm6   b    b    vdd  vdd sg13_lv_pmos w=2u   l=0.25u ng=1
+xm7   a    b    vdd  vdd sg13_lv_pmos w=2u   l=0.25u ng=1
+xm8   b    a    vdd  vdd sg13_lv_pmos w=2u   l=0.25u ng=1
+
+* output stage, a quarter of the diode currents
+xm9   y    a    vdd  vdd sg13_lv_pmos w=0.5u l=0.25u ng=1
+xm10  x    b    vdd  vdd sg13_lv_pmos w=0.5u l=0.25u ng=1
+xm11  y    y    vss  vss sg13_lv_nmos w=0.5u l=0.25u ng=1
+xm12  x    y    vss  vss sg13_lv_nmos w=0.5u l=0.25u ng=1
+xmx   x    enb  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* rail-to-rail outputs
+xm13p xb   x    vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm13n xb   x    vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm14p cp   xb   vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm14n cp   xb   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm15p xc   xb   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm15n xc   xb   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm16p cn   xc   vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm16n cn   xc   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends pc_cmp

@@ -1,0 +1,91 @@
+* ----------------------------------------------------------------------------
+* pc_ota.spice  folded-cascode integrator OTA with CMFB
+* ----------------------------------------------------------------------------
+* Fully differential folded cascode, NMOS input pair at vcmi (0.70 V),
+* outputs at vcmo (0.60 V) +- 50 mV. Sizes are the rows of design/pdm/pc_ota.txt
+* (ss, -40 C, 1.08 V, 60 mV overdrive). iota (5 uA, sourced into the port)
+* sets every bias through the vbn diode and 3 pc_runit (60 k). The NMOS
+* cascode gates come from one-device boost amplifiers that hold each sink
+* drain at a boost device's Vgs (design/pdm/pc_ota.txt predates the boost).
+* The CMFB amplifier's diode output cmo is joined to cmi (the folding-source
+* gates) in pc_top, so a stability deck can break the loop there.
+.subckt pc_ota vdd vss en inp inn outp outn vcmo cmo cmi iota
+
+* enable
+xm_en_p   en_b en  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xm_en_n   en_b en  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* en low: vbn to vss, PMOS gates to vdd
+xm_off_vbn  vbn        en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_off_cmo  cmo        en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_off_vbp  vbp_diode  en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* en low: inputs and outputs to vss, so that start-up begins from one known
+* state; long L keeps their leakage off the summing nodes at 125 C
+xm_off_inp  inp  en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xm_off_inn  inn  en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xm_off_outp outp en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xm_off_outn outn en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+
+* bias: iota down 3 units onto the vbn diode (row bias_diode)
+xr_nbias1 iota       nbias_1  vss pc_runit
+xr_nbias2 nbias_1    nbias_2  vss pc_runit
+xr_nbias3 nbias_2    vbn      vss pc_runit
+xm_bias   vbn  vbn  vss vss sg13_lv_nmos w=5.4u  l=1u ng=1
+* PMOS cascode bias: diode, 2.5 units, sink (rows pbias_diode, pbias_sink)
+xm_pbias_diode vbp_diode vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
+xr_pbias1 vbp_diode  pbias_1      vss pc_runit
+xr_pbias2 pbias_1    pbias_2      vss pc_runit
+xr_pbias3 pbias_2    vbp_cascode  vss pc_runit
+xr_pbias4 pbias_2    vbp_cascode  vss pc_runit
+xm_pbias_sink  vbp_cascode vbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1
+* cascode gate decoupling, 0.2 pF each
+xc_nbias  iota  vss          cap_cmim w=11.5u l=11.5u
+xc_pbias  vdd   vbp_cascode  cap_cmim w=11.5u l=11.5u
+
+* input pair and tail (rows input, tail)
+* inp steers current out of fold_n, so inp rising makes outn fall
+xm_in_p   fold_n inp tail vss sg13_lv_nmos w=9.8u  l=0.5u ng=1
+xm_in_n   fold_p inn tail vss sg13_lv_nmos w=9.8u  l=0.5u ng=1
+xm_tail   tail   vbn vss  vss sg13_lv_nmos w=21.6u l=1u   ng=4
+
+* folding sources, gate cmi (row fold_source)
+xm_fold_p fold_p cmi vdd vdd sg13_lv_pmos w=49.8u l=0.5u ng=6
+xm_fold_n fold_n cmi vdd vdd sg13_lv_pmos w=49.8u l=0.5u ng=6
+* PMOS cascodes (row p_cascode)
+xm_pcas_p outp vbp_cascode fold_p vdd sg13_lv_pmos w=38u l=0.5u ng=4
+xm_pcas_n outn vbp_cascode fold_n vdd sg13_lv_pmos w=38u l=0.5u ng=4
+* NMOS cascodes, gates from the boost amplifiers (row n_cascode)
+xm_ncas_p outp ncg_p sink_p vss sg13_lv_nmos w=9.45u l=0.5u ng=1
+xm_ncas_n outn ncg_n sink_n vss sg13_lv_nmos w=9.45u l=0.5u ng=1
+* NMOS sinks (row n_sink)
+xm_sink_p sink_p vbn vss vss sg13_lv_nmos w=21.6u l=1u ng=4
+xm_sink_n sink_n vbn vss vss sg13_lv_nmos w=21.6u l=1u ng=4
+* cascode gain boost: a one-device amplifier holds each sink drain near
+* its Vgs; the plain cascode left the DC gain at 46 dB at slow
+xm_boost_p  ncg_p sink_p    vss vss sg13_lv_nmos w=4.4u l=1u   ng=1
+xm_boost_n  ncg_n sink_n    vss vss sg13_lv_nmos w=4.4u l=1u   ng=1
+xm_bload_p  ncg_p vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
+xm_bload_n  ncg_n vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
+xm_off_ncgp ncg_p en_b      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm_off_ncgn ncg_n en_b      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xw_ncgp ncg_p vss cparasitic c=5f
+xw_ncgn ncg_n vss cparasitic c=5f
+
+* CMFB sense: 3 Mohm rhigh each side, bypassed by 0.3 pF
+xr_sense_p outp sense vss rhigh w=0.5u l=930u b=0
+xr_sense_n outn sense vss rhigh w=0.5u l=930u b=0
+xc_sense_p outp sense cap_cmim w=14.1u l=14.1u
+xc_sense_n outn sense cap_cmim w=14.1u l=14.1u
+* CMFB amplifier (rows cmfb_pair, cmfb_tail, cmfb_load)
+* sense rising takes current from the cmo diode, cmo rises, the folding sources ease
+xm_cm_ref   cmo        vcmo  cmfb_tail vss sg13_lv_nmos w=16.1u l=1u ng=2
+xm_cm_sense cmfb_dump  sense cmfb_tail vss sg13_lv_nmos w=16.1u l=1u ng=2
+xm_cm_tail  cmfb_tail  vbn   vss       vss sg13_lv_nmos w=32.4u l=1u ng=6
+xm_cm_load  cmo        cmo   vdd       vdd sg13_lv_pmos w=24.9u l=0.5u ng=3
+xm_cm_dump  cmfb_dump  cmfb_dump vdd   vdd sg13_lv_pmos w=24.9u l=0.5u ng=3
+
+* wire loads
+xw_outp  outp  vss cparasitic c=5f
+xw_outn  outn  vss cparasitic c=5f
+xw_cmo   cmo   vss cparasitic c=5f
+xw_vbn   vbn   vss cparasitic c=5f
+.ends pc_ota

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# test_counter.py  the edge counter that ends each oscillator run
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "design"))
+import measure  # noqa: E402
+import oscillator  # noqa: E402
+import spice  # noqa: E402
+
+PERIOD = 100e-9
+EN_AT = 300e-9
+
+
+def counted_deck(en_at=EN_AT):
+    """A 10 MHz clock from t = 0 and en rising at en_at, against the counter."""
+    lines = ["edge counter on a known clock",
+             f"vclk clk 0 pulse(0 1.2 {PERIOD / 2:g} 1n 1n {PERIOD / 2 - 1e-9:g} {PERIOD:g})",
+             f"ven en 0 pwl(0 0 {en_at:g} 0 {en_at + 1e-9:g} 1.2)"]
+    lines += oscillator.edge_counter()
+    lines += [".save v(clk) v(edges_done)", ".tran 0.5n 3u",
+              ".control", "stop when v(edges_done) > 0.5", "run",
+              "wrdata clk.txt v(clk)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_run_ends_at_the_eighth_rising_edge_after_en(tmp_path):
+    spice.run(counted_deck(), tmp_path)
+    times, clk = measure.read_columns(tmp_path / "clk.txt", 1)
+    rises = [time for time in measure.crossings(times, clk, 0.6, "rise") if time > EN_AT]
+    # rising edges at 50 ns + k * 100 ns; after en: 350, 450, ... so the eighth is at 1050 ns
+    assert len(rises) == oscillator.EDGES
+    assert rises[-1] == pytest.approx(1050e-9, abs=5e-9)
+    assert times[-1] == pytest.approx(rises[-1], abs=5e-9)
+
+
+def test_edges_before_en_are_not_counted(tmp_path):
+    spice.run(counted_deck(en_at=1.1e-6), tmp_path)
+    times, _ = measure.read_columns(tmp_path / "clk.txt", 1)
+    # first counted edge at 1150 ns, the eighth at 1850 ns
+    assert times[-1] == pytest.approx(1850e-9, abs=5e-9)
+
+
+def test_edge_count_must_be_a_power_of_two(monkeypatch):
+    monkeypatch.setattr(oscillator, "EDGES", 6)
+    with pytest.raises(measure.MeasureError):
+        oscillator.edge_counter()
+
+
+def test_integration_method_is_swapped_both_ways():
+    trap = ".option seed=1 method=trap reltol=1e-4\n"
+    gear, name = oscillator.other_method(trap)
+    assert name == "method=gear" and "method=gear" in gear and "method=trap" not in gear
+    back, name = oscillator.other_method(gear)
+    assert name == "method=trap" and back == trap
+
+
+def test_deck_without_a_method_fails():
+    with pytest.raises(measure.MeasureError):
+        oscillator.other_method(".option seed=1\n")

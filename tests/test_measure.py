@@ -1,0 +1,516 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the measurement code
+# ----------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def square(frequency_hz, duty=0.5, cycles=6, points=400, high=1.2, delay=0.0):
+    """A clean square wave sampled on a uniform grid, with finite edges."""
+    period = 1.0 / frequency_hz
+    times, values = [], []
+    total = cycles * period
+    for index in range(cycles * points + 1):
+        time = index * total / (cycles * points)
+        phase = ((time - delay) % period) / period
+        values.append(high if phase < duty else 0.0)
+        times.append(time)
+    return times, values
+
+
+def sine(frequency_hz, cycles=5, points=200):
+    period = 1.0 / frequency_hz
+    times = [index * period / points for index in range(cycles * points + 1)]
+    return times, [0.6 + 0.5 * math.sin(2 * math.pi * frequency_hz * time) for time in times]
+
+
+# ---------------------------------------------------------------- edges
+def test_crossing_interpolates_exactly_on_a_ramp():
+    times = [0.0, 1.0, 2.0]
+    assert measure.crossings(times, [0.0, 1.0, 2.0], 0.25, "rise") == [0.25]
+    assert measure.crossings(times, [2.0, 1.0, 0.0], 1.5, "fall") == [0.5]
+
+
+def test_rise_and_fall_are_not_swapped():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 1.0, 0.0]
+    assert measure.crossings(times, values, 0.5, "rise") == [0.5]
+    assert measure.crossings(times, values, 0.5, "fall") == [2.5]
+
+
+def test_unknown_direction_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+# ---------------------------------------------------------------- frequency
+def test_frequency_of_a_4mhz_sine():
+    times, values = sine(4.0e6)
+    assert measure.frequency_mhz(times, values, 0.6, 3) == pytest.approx(4.0, rel=1e-4)
+
+
+def test_frequency_tells_4_from_2_and_8_mhz():
+    for frequency in (2.0e6, 8.0e6):
+        times, values = sine(frequency, cycles=6)
+        assert measure.frequency_mhz(times, values, 0.6, 3) == pytest.approx(frequency / 1e6, rel=1e-4)
+
+
+def test_period_uses_like_edges_even_with_uneven_duty():
+    times, values = square(4.0e6, duty=0.3, cycles=6, points=1000)
+    assert measure.period(times, values, 0.6, 4, "rise") == pytest.approx(250e-9, rel=1e-3)
+    assert measure.period(times, values, 0.6, 4, "fall") == pytest.approx(250e-9, rel=1e-3)
+    halves = measure.half_periods(times, values, 0.6)
+    assert halves[0] == pytest.approx(0.7 * 250e-9, rel=1e-2)
+    assert halves[1] == pytest.approx(0.3 * 250e-9, rel=1e-2)
+
+
+def test_too_few_edges_fails():
+    times, values = sine(4.0e6, cycles=2)
+    with pytest.raises(measure.MeasureError):
+        measure.period(times, values, 0.6, 4)
+
+
+def test_flat_line_has_no_frequency():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_mhz([0, 1, 2, 3], [0.1, 0.1, 0.1, 0.1], 0.6, 3)
+
+
+# ---------------------------------------------------------------- figures
+def test_error_sign_follows_frequency():
+    assert measure.error_pct(4.04) == pytest.approx(1.0)
+    assert measure.error_pct(3.96) == pytest.approx(-1.0)
+
+
+def test_drift_takes_the_largest_magnitude_in_either_order():
+    assert measure.drift_pct([4.02, 3.94, 4.0], 4.0) == pytest.approx(1.5)
+    assert measure.drift_pct([3.94, 4.02, 4.0], 4.0) == pytest.approx(1.5)
+    assert measure.drift_pct([4.06, 3.98], 4.0) == pytest.approx(1.5)
+    assert measure.drift_pct([3.98, 4.06], 4.0) == pytest.approx(1.5)
+
+
+def test_drift_is_relative_to_the_trimmed_frequency_not_the_target():
+    assert measure.drift_pct([4.1], 4.1) == pytest.approx(0.0)
+    assert measure.accuracy_pct([4.1]) == pytest.approx(2.5)
+
+
+def test_accuracy_in_either_order():
+    assert measure.accuracy_pct([4.02, 3.90]) == pytest.approx(2.5)
+    assert measure.accuracy_pct([3.90, 4.02]) == pytest.approx(2.5)
+
+
+def test_empty_lists_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.drift_pct([], 4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.accuracy_pct([])
+
+
+def test_steps_are_decreases_with_sign():
+    steps = measure.steps_pct({0: 5.0, 1: 4.97, 3: 4.9, 4: 4.91}, [(0, 1), (3, 4)])
+    assert steps[0] == pytest.approx(0.6)
+    assert steps[1] == pytest.approx(-0.2040816, rel=1e-5)
+
+
+def test_step_with_missing_code_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.steps_pct({0: 5.0}, [(0, 1)])
+
+
+# ---------------------------------------------------------------- trim
+def test_code_for_period_is_linear_and_clamped():
+    assert measure.code_for_period(200e-9, 327e-9, 250e-9) == 50
+    assert measure.code_for_period(200e-9, 327e-9, 100e-9) == 0
+    assert measure.code_for_period(200e-9, 327e-9, 400e-9) == 127
+
+
+def test_code_for_period_refuses_a_falling_period():
+    with pytest.raises(measure.MeasureError):
+        measure.code_for_period(327e-9, 200e-9, 250e-9)
+
+
+def test_nearest_code_in_either_order():
+    assert measure.nearest({10: 4.03, 11: 3.995}) == 11
+    assert measure.nearest({11: 3.995, 10: 4.03}) == 11
+    assert measure.nearest({10: 4.004, 11: 3.97}) == 10
+
+
+def test_least_margin_in_either_order():
+    assert measure.least_margin({"a": 80.0, "b": 30.0}) == ("b", 30.0)
+    assert measure.least_margin({"b": 30.0, "a": 80.0}) == ("b", 30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.least_margin({})
+
+
+# ---------------------------------------------------------------- files
+def test_waveform_file_round_trip(tmp_path):
+    path = tmp_path / "wave.txt"
+    times, values = sine(4.0e6)
+    path.write_text("".join(f" {t:.9e} {v:.6e}\n" for t, v in zip(times, values)))
+    read_times, read_values = measure.read_columns(path, 1)
+    assert measure.frequency_mhz(read_times, read_values, 0.6, 3) == pytest.approx(4.0, rel=1e-4)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_columns(tmp_path / "none.txt", 1)
+
+
+def test_garbled_waveform_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(CASES / "garbled_wave.txt", 1)
+
+
+def test_truncated_row_fails():
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_columns(CASES / "short_row_wave.txt", 1)
+
+
+# ---------------------------------------------------------------- reversals
+def triangle_with_step(jump, slope=1e6, edge=100e-9, points=2001, total=200e-9):
+    """A ramp rising at slope up to edge, then falling at slope, with a jump at the edge."""
+    times = [index * total / (points - 1) for index in range(points)]
+    values = []
+    for time in times:
+        if time < edge:
+            values.append(0.6 + slope * (time - edge))
+        else:
+            values.append(0.6 + jump - slope * (time - edge))
+    return times, values
+
+
+def test_reversal_step_finds_a_known_jump_with_sign():
+    for jump in (0.004, -0.004, 0.0):
+        times, values = triangle_with_step(jump)
+        steps = measure.reversal_steps(times, values, [100e-9], gap=3e-9, span=20e-9)
+        assert steps[0] == pytest.approx(jump, abs=2e-5)
+
+
+def test_reversal_step_tells_1_from_2_mv():
+    times, values = triangle_with_step(0.002)
+    step = measure.reversal_steps(times, values, [100e-9], gap=3e-9, span=20e-9)[0]
+    assert 0.0015 < step < 0.0025
+
+
+def test_reversal_without_room_fails():
+    times, values = triangle_with_step(0.001)
+    with pytest.raises(measure.MeasureError):
+        measure.reversal_steps(times, values, [5e-9], gap=3e-9, span=20e-9)
+
+
+def test_decision_delay_known_answer():
+    times = [index * 0.1e-9 for index in range(2001)]
+    ramp = [0.55 + 1e6 * time for time in times]           # 1 mV/ns from 0.55 V
+    threshold = [0.65] * len(times)                         # crossed at 100 ns
+    delays = measure.decision_delays(times, ramp, threshold, [102e-9], "rise", lookback=20e-9)
+    assert delays[0] == pytest.approx(2e-9, abs=1e-11)
+
+
+def test_decision_delay_wrong_direction_fails():
+    times = [index * 0.1e-9 for index in range(2001)]
+    ramp = [0.55 + 1e6 * time for time in times]
+    threshold = [0.65] * len(times)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_delays(times, ramp, threshold, [102e-9], "fall", lookback=20e-9)
+
+
+# ---------------------------------------------------------------- loop gain
+def two_pole(a0, p1, p2, frequencies):
+    return [a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2)) for f in frequencies]
+
+
+def logspace(low, high, count):
+    return [low * (high / low) ** (index / (count - 1)) for index in range(count)]
+
+
+def test_phase_margin_of_a_known_two_pole_loop():
+    frequencies = logspace(1.0, 1e10, 2001)
+    # A0 = 1000, poles at 10 kHz and 10 MHz: crossover near 7.86 MHz, PM 51.8 deg
+    crossover, margin = measure.phase_margin(frequencies, two_pole(1000.0, 1e4, 1e7, frequencies))
+    expected_f = 1e7 * math.sqrt((-1 + math.sqrt(1 + 4 * (1000.0 * 1e4 / 1e7) ** 2)) / 2)
+    expected_pm = 180 - math.degrees(math.atan(expected_f / 1e4) + math.atan(expected_f / 1e7))
+    assert crossover == pytest.approx(expected_f, rel=0.01)
+    assert margin == pytest.approx(expected_pm, abs=0.3)
+
+
+def test_phase_margin_tells_a_far_second_pole():
+    frequencies = logspace(1.0, 1e10, 2001)
+    _, near = measure.phase_margin(frequencies, two_pole(1000.0, 1e4, 1e7, frequencies))
+    _, far = measure.phase_margin(frequencies, two_pole(1000.0, 1e4, 1e8, frequencies))
+    assert far > near + 20
+
+
+def test_phase_margin_of_an_integrating_loop_through_the_wrap():
+    frequencies = logspace(1.0, 1e9, 1501)
+    # integrator of unity gain at 1 MHz with poles at 1.5 and 3 MHz
+    loop = [1e6 / (1j * f) / ((1 + 1j * f / 1.5e6) * (1 + 1j * f / 3e6)) for f in frequencies]
+    _, margin = measure.phase_margin(frequencies, loop)
+    crossover = 1e6
+    for _ in range(50):
+        crossover = 1e6 / math.sqrt((1 + (crossover / 1.5e6) ** 2) * (1 + (crossover / 3e6) ** 2))
+    expected = 90 - math.degrees(math.atan(crossover / 1.5e6) + math.atan(crossover / 3e6))
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_positive_feedback_fails():
+    frequencies = logspace(1.0, 1e10, 2001)
+    flipped = [-value for value in two_pole(1000.0, 1e4, 1e7, frequencies)]
+    with pytest.raises(measure.MeasureError, match="negative feedback"):
+        measure.phase_margin(frequencies, flipped)
+
+
+def test_loop_below_unity_fails():
+    frequencies = logspace(1.0, 1e6, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequencies, [0.5 + 0j] * 10)
+
+
+def test_pole_of_a_known_rc():
+    frequencies = logspace(1e3, 1e9, 3001)
+    response = [1 / (1 + 1j * f / 2e6) for f in frequencies]
+    assert measure.pole_hz(frequencies, response) == pytest.approx(2e6, rel=0.01)
+
+
+def test_lag_of_a_known_rc_at_its_pole_and_a_decade_above():
+    frequencies = logspace(1e3, 1e9, 3001)
+    response = [1 / (1 + 1j * f / 2e6) for f in frequencies]
+    assert measure.lag_degrees(frequencies, response, 2e6) == pytest.approx(45.0, abs=0.2)
+    assert measure.lag_degrees(frequencies, response, 2e7) == pytest.approx(84.29, abs=0.2)
+
+
+def test_lead_reads_as_a_negative_lag():
+    frequencies = logspace(1e3, 1e9, 3001)
+    response = [1 + 1j * f / 2e6 for f in frequencies]
+    assert measure.lag_degrees(frequencies, response, 2e6) == pytest.approx(-45.0, abs=0.2)
+
+
+def test_lag_outside_the_record_fails():
+    frequencies = logspace(1e3, 1e6, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.lag_degrees(frequencies, [1 + 0j] * 31, 2e6)
+
+
+def test_equivalent_pole_tells_a_factor_of_two():
+    assert measure.equivalent_pole_hz(1e6, 45.0) == pytest.approx(1e6, rel=1e-6)
+    assert measure.equivalent_pole_hz(1e6, math.degrees(math.atan(0.5))) == pytest.approx(2e6, rel=1e-6)
+
+
+def test_equivalent_pole_of_a_lead_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.equivalent_pole_hz(1e6, -5.0)
+
+
+# ---------------------------------------------------------------- decision path
+def test_slope_before_a_known_corner_in_either_sense():
+    times = [index * 1e-9 for index in range(101)]
+    corner = [0.55 + 1.16e6 * min(time, 50e-9) - 0.64e6 * max(time - 50e-9, 0) for time in times]
+    assert measure.slope_before(times, corner, 50e-9, 20e-9) == pytest.approx(1.16e6, rel=1e-9)
+    assert measure.slope_before(times, corner, 90e-9, 20e-9) == pytest.approx(-0.64e6, rel=1e-9)
+
+
+def test_slope_before_the_record_fails():
+    times = [index * 1e-9 for index in range(101)]
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.slope_before(times, [0.0] * 101, 10e-9, 20e-9)
+
+
+def test_largest_spread_picks_the_widest_group_in_either_order():
+    groups = {"fast rise": [1.2, 1.5, 1.3], "slow fall": [2.0, 2.1]}
+    assert measure.largest_spread(groups) == pytest.approx(0.3)
+    assert measure.largest_spread(dict(reversed(list(groups.items())))) == pytest.approx(0.3)
+    assert measure.largest_spread({"a": [1.5, 1.2]}) == pytest.approx(0.3)
+
+
+def test_spread_of_one_value_or_none_fails():
+    with pytest.raises(measure.MeasureError, match="two"):
+        measure.largest_spread({"a": [1.0], "b": [1.0, 2.0]})
+    with pytest.raises(measure.MeasureError):
+        measure.largest_spread({})
+
+
+# ---------------------------------------------------------------- headroom and switches
+def test_devices_without_current_drop_out_of_the_margins():
+    margins = {"power_down": -370.0, "sink": 30.0, "cascode": 120.0}
+    currents = {"power_down": 1e-12, "sink": -16e-6, "cascode": 16e-6}
+    kept = measure.conducting_margins(margins, currents, 50e-9)
+    assert kept == {"sink": 30.0, "cascode": 120.0}
+    assert measure.least_margin(kept) == ("sink", 30.0)
+    assert measure.conducting_margins(margins, {**currents, "power_down": 60e-9}, 50e-9)["power_down"] == -370.0
+
+
+def test_margins_without_a_current_or_with_none_conducting_fail():
+    with pytest.raises(measure.MeasureError, match="sink"):
+        measure.conducting_margins({"sink": 30.0}, {}, 50e-9)
+    with pytest.raises(measure.MeasureError, match="no device"):
+        measure.conducting_margins({"sink": 30.0}, {"sink": 1e-9}, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.conducting_margins({"sink": 30.0}, {"sink": 1e-6}, 0.0)
+
+
+def test_on_resistance_of_two_halves_and_the_worst_state_in_either_order():
+    assert measure.on_resistance([1e-4, 1e-4]) == pytest.approx(5e3)
+    assert measure.on_resistance([2e-4]) == pytest.approx(5e3)
+    states = [[1e-4, 1e-4], [2e-5, 3e-5]]
+    assert measure.worst_on_resistance(states) == pytest.approx(2e4)
+    assert measure.worst_on_resistance(list(reversed(states))) == pytest.approx(2e4)
+
+
+def test_switch_with_no_or_garbled_conductance_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.on_resistance([])
+    with pytest.raises(measure.MeasureError, match="negative"):
+        measure.on_resistance([1e-4, -2e-4])
+    with pytest.raises(measure.MeasureError):
+        measure.on_resistance([float("nan")])
+    with pytest.raises(measure.MeasureError, match="conduct"):
+        measure.on_resistance([0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_on_resistance([])
+
+
+def settling_record(taus, levels, half_period=100e-9, step=0.1e-9):
+    """Steps between levels at 0, 100, 200 ns..., each settling with its own tau."""
+    times = [index * step for index in range(int(len(taus) * half_period / step) + 1)]
+    values = []
+    for time in times:
+        index = min(int(time / half_period), len(taus) - 1)
+        start, final = levels[index], levels[index + 1]
+        values.append(final + (start - final) * math.exp(-(time - index * half_period) / taus[index]))
+    edges = [index * half_period for index in range(len(taus) + 1)]
+    return times, values, edges
+
+
+def test_settling_of_known_exponentials_in_either_order():
+    # 100 mV steps up and down: 1 mV is reached after tau * ln(100)
+    times, values, edges = settling_record([2e-9, 5e-9], [0.55, 0.65, 0.55])
+    settle = measure.settling_times(times, values, edges[:-1] + [edges[-1] - 0.05e-9], 1e-3, 10e-9)
+    assert settle[0] == pytest.approx(2e-9 * math.log(100), rel=0.01)
+    assert settle[1] == pytest.approx(5e-9 * math.log(100), rel=0.01)
+    times, values, edges = settling_record([5e-9, 2e-9], [0.65, 0.55, 0.65])
+    settle = measure.settling_times(times, values, edges[:-1] + [edges[-1] - 0.05e-9], 1e-3, 10e-9)
+    assert settle[0] == pytest.approx(5e-9 * math.log(100), rel=0.01)
+    assert settle[1] == pytest.approx(2e-9 * math.log(100), rel=0.01)
+    assert max(settle) == pytest.approx(5e-9 * math.log(100), rel=0.01)
+
+
+def test_settling_tells_a_factor_of_two_in_tolerance():
+    times, values, edges = settling_record([4e-9], [0.55, 0.65])
+    tight = measure.settling_times(times, values, [0.0, 99.9e-9], 1e-3, 10e-9)[0]
+    loose = measure.settling_times(times, values, [0.0, 99.9e-9], 2e-3, 10e-9)[0]
+    assert tight - loose == pytest.approx(4e-9 * math.log(2), rel=0.02)
+
+
+def test_settling_with_too_few_or_unordered_edges_fails():
+    times, values, _ = settling_record([4e-9, 4e-9], [0.55, 0.65, 0.55])
+    with pytest.raises(measure.MeasureError, match="two"):
+        measure.settling_times(times, values, [0.0], 1e-3, 10e-9)
+    with pytest.raises(measure.MeasureError, match="order"):
+        measure.settling_times(times, values, [100e-9, 0.0], 1e-3, 10e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.settling_times(times, values, [0.0, 300e-9], 1e-3, 10e-9)
+
+def rc_lead(frequency, resistance, capacitance, parasitic):
+    """Junction of R (to a held node) and C (to a moving node), with C_p to ground."""
+    s = 2j * math.pi * frequency
+    return s * resistance * capacitance / (1 + s * resistance * (capacitance + parasitic))
+
+
+def test_lead_time_constant_of_a_known_rc_ignores_the_parasitic():
+    assert measure.lead_time_constant(10e6, rc_lead(10e6, 5e3, 31e-15, 15e-15)) == pytest.approx(
+        0.155e-9, rel=1e-3)
+    assert measure.lead_time_constant(10e6, rc_lead(10e6, 10e3, 31e-15, 15e-15)) == pytest.approx(
+        0.31e-9, rel=1e-3)
+
+
+def test_lead_time_constant_of_a_lag_or_a_large_response_fails():
+    with pytest.raises(measure.MeasureError, match="lead"):
+        measure.lead_time_constant(10e6, rc_lead(10e6, 5e3, 31e-15, 0.0).conjugate())
+    with pytest.raises(measure.MeasureError, match="small"):
+        measure.lead_time_constant(10e9, rc_lead(10e9, 5e3, 31e-15, 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.lead_time_constant(0.0, 1e-3j)
+    with pytest.raises(measure.MeasureError):
+        measure.lead_time_constant(10e6, complex(float("nan"), float("nan")))
+
+
+# ---------------------------------------------------------------- double injection
+def probed_loop(gain, source, load):
+    """Both injections of a loop whose driven side has a source impedance
+    and whose entry side a load: returns driven, entry, through and the true T."""
+    entry = 1 / (1 + gain + source / load)
+    driven = entry - 1
+    node = load / (1 + (1 + gain) * load / source)
+    through = (1 + gain) * node / source
+    return driven, entry, through, gain * load / (source + load)
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    driven, entry, through, expected = probed_loop(100.0, 1e3, 1e3)
+    # the voltage ratio alone reads 101, twice the true 50
+    assert -driven / entry == pytest.approx(101.0)
+    assert measure.double_injection([driven], [entry], [through]) == [pytest.approx(expected)]
+    assert expected == pytest.approx(50.0)
+
+
+def test_double_injection_keeps_a_complex_phase():
+    driven, entry, through, expected = probed_loop(20.0 * (1 - 1j), 2e3 + 5e2j, 1e4 / (1 + 2j))
+    (gain,) = measure.double_injection([driven], [entry], [through])
+    assert gain == pytest.approx(expected, rel=1e-9)
+    (flipped,) = measure.double_injection([driven], [entry], [-through])
+    assert abs(flipped - expected) > 0.1 * abs(expected)
+
+
+def test_double_injection_of_two_antisymmetric_sides():
+    driven, entry, through, expected = probed_loop(300.0, 5e2, 2e3)
+    # each side excited with +1 and -1: the differences, twice the injection
+    assert measure.double_injection([2 * driven], [2 * entry], [2 * through], 2) == [
+        pytest.approx(expected)]
+
+
+def test_double_injection_garbled_input_fails():
+    with pytest.raises(measure.MeasureError, match="length"):
+        measure.double_injection([1.0, 2.0], [1.0], [0.1])
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.double_injection([1.0], [0.0], [0.1])
+
+
+def test_operating_point_row(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" 1.2 0.5 1.2 -3e-6 1.2 7\n")
+    assert measure.read_point(path, 3) == [0.5, -3e-6, 7.0]
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_point(path, 2)
+    path.write_text(" 1.2 0.5\n 1.2 0.6\n")
+    with pytest.raises(measure.MeasureError, match="one row"):
+        measure.read_point(path, 1)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_point(tmp_path / "none.txt", 1)
+
+
+
+# ---------------------------------------------------------------- averages
+def test_mean_of_a_ramp_is_its_midpoint():
+    times = [0.0, 1e-6, 2e-6]
+    values = [0.0, 1.0, 2.0]
+    assert measure.mean_between(times, values, 0.5e-6, 1.5e-6) == pytest.approx(1.0)
+
+
+def test_mean_weights_time_not_samples():
+    # 1 for 3 us, then 3 for 1 us, on uneven samples: mean 1.5, not the sample mean
+    times = [0.0, 0.1e-6, 3e-6, 3.0001e-6, 4e-6]
+    values = [1.0, 1.0, 1.0, 3.0, 3.0]
+    assert measure.mean_between(times, values, 0.0, 4e-6) == pytest.approx(1.5, rel=1e-3)
+
+
+def test_mean_outside_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_between([0.0, 1.0], [1.0, 1.0], 0.6, 0.6)

@@ -1,0 +1,100 @@
+# pintail-clock design notes
+
+Each entry is a design or bench failure met while building the macro, with its cause and the fix.
+Figures name the run that made them; all are from the schematic netlists unless marked.
+
+## 1 Composite resistor share
+
+The resistor-only deck (`make resistors`, design/resistor_share.py, generated table
+design/resistor_share.txt) sweeps the rppd share of the 20 kohm pc_runit unit and prints the drift
+of the unit over -40, 27 and 125 C at res typ, wcs and bcs. The share of 0.93 gives the smallest
+worst case, 0.552% (typ 0.419%, wcs 0.552%, bcs 0.452%); 0.935 gives 0.558%.
+
+- Failure: the first version set the temperature with `set temp` in the control block, which
+  ngspice ignores for devices already set up, so every temperature printed the same value.
+  Fix: `option temp=` before each operating point, then the table above.
+
+## 2 Operating point and run length
+
+- Failure: the frequency benches were first started from the biased, reset operating point, with the
+  release timer node of pc_vi held by `.ic` and en high. At tt the transient operating point
+  converged; at ss, -40 C, 1.08 V every node came out nan. With the timer held by a real source in a
+  copy of pc_vi the DC point converges at every corner, so the `.ic` hold is lost once ngspice falls
+  back to gmin and source stepping; with the timer free, run is high in DC and the released
+  oscillator has no DC solution. Fix: no operating point at all. Every run starts from 0 V on every
+  node (`uic`), the supply ramps up in 100 ns with en low, and en rises at 200 ns, so each run
+  includes the real power-up and start-up.
+- Failure: with en low, the operating point at ss, -40 C, code 7 still failed, since the summing
+  nodes and outputs were held by nothing but leakage. Fix: pc_ota now pulls its inputs and outputs
+  to vss while en is low (also the second review's case 1), and the runs start from 0 V as above.
+- Failure: a fixed stop time wasted most of each run, since release comes between 3.2 us (fast) and
+  5.5 us (slow). The first fix counted clk edges with ngspice `stop when` and `resume`; a resume right
+  after a stop on a fast edge failed with "timestep too small" (tt, code 45, at release). Fix: an
+  XSPICE ripple counter on clk, reset while en is low, ends the run with one stop at the eighth
+  rising edge. Its first version had one stage too few and stopped at the fourth edge, before the
+  periods had settled; tests/test_counter.py now holds it to the eighth edge of a known clock.
+- Failure: some runs stopped with "timestep too small" (tt code 0 at release with gear, tt code 127
+  at 5.87 us with gear, slow code 0 at 6.60 us with trapezoidal integration, the node named being en
+  or vref). Each passed with the other method. Fix: trapezoidal integration by default, a 1 pF
+  filter capacitor on vref and 50 fF on en in the benches (a filtered bandgap tap and a routed
+  enable), and a second run with gear for any run that still fails that way; the bench prints a
+  note when it does.
+
+## 3 Time step and period accuracy
+
+At tt, code 64, the period from a 0.1 ns maximum step was 276.70 ns. A 2 ns maximum step alone
+gave 276.44 ns (-0.1%, too much against a 1.5% drift budget), no limit with the default trtol gave
+276.67 ns, and a 2 ns limit with trtol=1 gave 276.67 to 276.68 ns in half the points. The project
+runs with `reltol=1e-4 trtol=1` and a 2 ns maximum step (gear at first, trapezoidal since
+section 2's failures).
+
+## 4 Settling after release
+
+At tt, code 64 (run build/dev, schematic), successive periods after release were 271.51, 271.02,
+270.95, 270.88, 270.82, 270.77, 270.72 ns and then steady within 0.02 ns. The first periods carry the
+slow settling of the output and summing-node common modes. The frequency is taken over periods five
+to seven after release, which leaves about 0.03% of settling in each figure.
+
+## 5 Trim range at the slow corner
+
+- Failure: with C0 = 4.30 pF, code 0 at ss, wcs, 27 C, 1.2 V gave 4.006 MHz, too close to the
+  4.00 MHz floor for 40 mismatch samples. Fix: C0 = 4.15 pF (cap_cmim 52.6 um square). Bench
+  bracket then gave f0 = 4.186 MHz at slow and f127 = 3.636 MHz at fast (schematic).
+
+## 6 Command-bench netlist
+
+- Failure: a command bench with `cell = "pc_ota"` gets only that cell (and its children) in
+  $SIGNOFF_NETLIST, so the oscillator decks found no pc_vi. Fix: the command benches list every
+  leaf cell, so that the netlist holds the whole macro and pc_ota comes extracted once it is drawn.
+
+## 7 Drift over temperature and supply
+
+The drift row (at most 1.5% from the trimmed frequency over -40 to 125 C and 1.08 to 1.32 V) is
+missed at every corner but fast. Three attempts are recorded; the row stays pending with its best
+figure.
+
+The table gives the drift (and accuracy) of bench drift at each corner, schematic netlists.
+
+| attempt | change | tt | slow | fast |
+|---|---|---|---|---|
+| 1 | first cut | 1.89% (1.94%) | 2.54% (2.68%) | 1.18% (1.28%) |
+| 2 | 1 pF on the taps, vcmo and vcmi; cascode gain boost; power-down pull-downs | 1.84% (2.06%) | 2.38% (2.19%) | 1.57% (1.46%) |
+| 3 | comparator: both tails doubled, preamplifier load halved, output mirror 1:1 (tt only) | rejected | | |
+
+- Attempt 1: at tt the supply moved f by -1.04% at 1.08 V and +0.70% at 1.32 V, and temperature by
+  +0.30% at -40 C and -0.87% at 125 C. The outp step at each reversal was 9.5 to 15.5 mV, which was
+  traced to vth's charge kicking the tap string, and through vcmi and vcmo the servo and CMFB.
+- Attempt 2: the step fell to about 1.5 mV at tt, but the supply term stayed. With the comparator,
+  latch and pc_rev on a separate 1.2 V supply, the supply term at tt fell from 1.74% to 0.73% peak
+  to peak; with pc_rev alone there, to 1.35%. Reversal switches four times wider (-1.17%, +0.89%)
+  or half as wide (-1.26%, +0.78%) made it worse, and halving the CMFB bypass capacitors moved f by
+  +1.5% with no better supply term. The OTA tail at 0.8 and 1.2 times still moves f by 1.33%
+  (bench tail), so the OTA carries part of the output current at each reversal.
+- Attempt 3: t_d fell from 4.2 to 2.8 ns, but the supply term at 1.08 V was unchanged (-1.08%), and
+  at 1.32 V and at 125 C the comparator answered the tap kick with a second decision (f near
+  8 MHz). The comparator was left as it was.
+
+What is left is a comparator and reversal-drive redesign (a decision path whose delay and charge
+do not move with supply), and more OTA transconductance or a smaller output load so that the
+OTA's share of the reversal stays small. Both change the architecture and need the review that
+such a change gets.
