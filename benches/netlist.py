@@ -13,7 +13,8 @@ class NetlistError(ValueError):
     pass
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Netlist lines with comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -28,11 +29,20 @@ def _logical_lines(text):
     return lines
 
 
+def subckt_ports(text, cell):
+    """Port names of subcircuit `cell`, lower case."""
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise NetlistError(f"subcircuit {cell} not found")
+
+
 def devices(text, cell):
     """MOS devices of subcircuit `cell`: a list of dicts with name, model and
     nets d, g, s, b (lower case)."""
     found, inside, seen = [], False, False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():

@@ -28,6 +28,7 @@ EDGES = 8             # clk rising edges before a run stops; the first periods s
 PERIODS = 3           # full clk periods averaged per frequency, the last ones
 STEP_NS = 0.5         # print step
 MAX_STEP_NS = 2.0     # largest time step; trtol=1 in the options keeps edges exact
+RETRY_STEP_NS = 1.5   # largest time step of a run tried again
 CLOCK_LOAD_UM = 8.2   # cap_cmim side for about 100 fF on clk
 OUTPUTS = ("clk", "xtop.outp", "xtop.q", "xtop.vth", "xtop.run", "vdd")
 
@@ -165,22 +166,35 @@ def pwl(pairs):
 def run_point(corner, code, temp=None, vdd=None, label=None, **options):
     """One transient; returns its waveforms (time, clk, outp, q, vth, run, vdd).
 
-    A run that ngspice abandons with 'timestep too small' is run once more
-    with the other integration method (trapezoidal and gear each fail on a
-    few points of this circuit that the other passes); the second failure
-    stands."""
+    A run that ngspice abandons with 'timestep too small' is run again with
+    the other integration method, then with both methods at a smaller largest
+    step (each fails on a few points of this circuit that another passes, in
+    about one run in ten); the last failure stands."""
     label = label or f"code{code}"
     folder = corner.folder / label
     text = deck(corner, code, temp, vdd, **options)
-    try:
-        spice.run(text, folder)
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        swapped = other_method(text)
-        print(f"# {label}: timestep too small, run again with {swapped[1]}")
-        spice.run(swapped[0], folder)
+    swapped, other = other_method(text)
+    tries = [(text, None), (swapped, other),
+             (smaller_step(text), f"a {RETRY_STEP_NS} ns step"),
+             (smaller_step(swapped), f"{other} and a {RETRY_STEP_NS} ns step")]
+    for attempt, (deck_text, change) in enumerate(tries):
+        if change:
+            print(f"# {label}: timestep too small, run again with {change}")
+        try:
+            spice.run(deck_text, folder)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(tries) - 1:
+                raise
     return measure.read_columns(folder / "clk.txt", len(options.get("outputs", OUTPUTS)))
+
+
+def smaller_step(text):
+    """The deck with its largest time step cut to RETRY_STEP_NS."""
+    old = f" 0 {MAX_STEP_NS}n"
+    if text.count(old) != 1:
+        raise measure.MeasureError("the deck's .tran line has no largest step to change")
+    return text.replace(old, f" 0 {RETRY_STEP_NS}n")
 
 
 def frequency(waves, vdd):

@@ -58,36 +58,13 @@ SENSE = ("xota.sense", "outp", "outn")
 
 
 # ---------------------------------------------------------------- wiring
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise netlist.NetlistError("continuation line with nothing to continue")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subckt_ports(text, cell):
-    for line in logical_lines(text):
-        words = line.lower().split()
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise netlist.NetlistError(f"subcircuit {cell} not found")
-
-
 def top_wiring(cells_text):
     """pc_top's instance lines at the top level, the latch left out, each
     break's input port moved onto a net of its own.  Returns the lines and
     {loop: [(driven net, input net, sign)]}."""
     top = (oscillator.ROOT / "ip" / "pc_top.spice").read_text()
     body, inside, ports = [], False, None
-    for line in logical_lines(top):
+    for line in netlist.logical_lines(top):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt" and words[1].lower() == "pc_top":
@@ -115,7 +92,7 @@ def top_wiring(cells_text):
             for opened_cell, port, sign in opened:
                 if opened_cell != cell:
                     continue
-                ports_of_cell = subckt_ports(cells_text, cell)
+                ports_of_cell = netlist.subckt_ports(cells_text, cell)
                 if port not in ports_of_cell:
                     raise netlist.NetlistError(f"{cell} has no port {port}")
                 index = ports_of_cell.index(port)

@@ -63,3 +63,13 @@ def test_integration_method_is_swapped_both_ways():
 def test_deck_without_a_method_fails():
     with pytest.raises(measure.MeasureError):
         oscillator.other_method(".option seed=1\n")
+
+
+def test_smaller_step_changes_only_the_largest_step():
+    text = ".tran 0.5n 30u 0 2.0n uic\n"
+    assert oscillator.smaller_step(text) == ".tran 0.5n 30u 0 1.5n uic\n"
+
+
+def test_smaller_step_without_a_largest_step_fails():
+    with pytest.raises(measure.MeasureError):
+        oscillator.smaller_step(".tran 0.5n 30u\n")

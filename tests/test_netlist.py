@@ -59,3 +59,13 @@ def test_switch_half_with_the_wrong_gate_fails():
     with pytest.raises(netlist.NetlistError, match="xs1n"):
         netlist.match(netlist.devices(read("switch_schematic.spice"), "pc_rev"),
                       netlist.devices(swapped, "pc_rev"))
+
+
+def test_ports_of_a_subcircuit_in_order():
+    text = ".subckt cell a b\n+ c w=1\nx1 a b c other\n.ends cell\n"
+    assert netlist.subckt_ports(text, "CELL") == ["a", "b", "c"]
+
+
+def test_ports_of_a_missing_subcircuit_fail():
+    with pytest.raises(netlist.NetlistError):
+        netlist.subckt_ports(".subckt other a\n.ends other\n", "cell")

@@ -37,8 +37,10 @@ worst case, 0.552% (typ 0.419%, wcs 0.552%, bcs 0.452%); 0.935 gives 0.558%.
   at 5.87 us with gear, slow code 0 at 6.60 us with trapezoidal integration, the node named being en
   or vref). Each passed with the other method. Fix: trapezoidal integration by default, a 1 pF
   filter capacitor on vref and 50 fF on en in the benches (a filtered bandgap tap and a routed
-  enable), and a second run with gear for any run that still fails that way; the bench prints a
-  note when it does.
+  enable), and for a run that still fails that way, a second run with gear. In the first CI run
+  25 of about 250 transients needed the second run and 2 failed both (steps at tt, code 31;
+  headroom at slow, sample 40). Fix: two more tries with a 1.5 ns largest step, one with each
+  method. Each try prints a note in the bench's log.
 
 ## 3 Time step and period accuracy
 
