@@ -100,3 +100,20 @@ What is left is a comparator and reversal-drive redesign (a decision path whose 
 do not move with supply), and more OTA transconductance or a smaller output load so that the
 OTA's share of the reversal stays small. Both change the architecture and need the review that
 such a change gets.
+
+## 8 Potentials and switches at the binding corner
+
+`make pdm` (design/pdm.py) re-reads the plan's potentials table at ss, -40 C, 1.08 V from the
+kit's sweeps and writes design/pdm/potentials.txt (generated). Where it differs from the plan:
+the folding node sits at 0.86 V, not 0.91 V, so that the PMOS folding source keeps 0.22 V; the
+input pair's Vgs is 0.39 V, not 0.50 V (L = 0.5 um near weak inversion), which lifts the tail
+node from 0.20 to 0.31 V. In the whole oscillator at slow the outputs sit at 0.575 to 0.708 V
+and vcmo at 0.649 V, since vcmo follows the replica diode; this is what leaves the PMOS cascode
+short of 50 mV in 9 of 40 mismatch samples (row headroom_vds, pending).
+
+- Failure: the rule of one switch half with 150 mV of overdrive, body effect included, is not
+  met by the tap selector (both taps), the output-side reversal switches, the output reset short
+  and the trim shorts at the output levels: every switch uses L = 0.5 um, where the threshold is
+  still high. The trim bits' R_on*C stays within 0.2 ns and the oscillator runs at every corner,
+  but vth settles in 11 to 12 ns, not 5 ns. Not fixed yet: the switches move to longer L, where
+  the reverse short-channel effect lowers the threshold (signoff/pending: switch_overdrive).

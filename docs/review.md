@@ -19,6 +19,6 @@ The table gives each finding, what covers it, and the result.
 | R5 | run sequencing and a glitch-free clk | bench startup: en rising, en rising from rail states, a 2 us supply ramp with en high, en low pulses of 50 ns and 1 us in a high phase (rows startup_early_edges and startup_runts, both 0) | CI: 0 edges before run and 0 runt pulses at every corner; first edge 4.12, 5.04 and 3.39 us after en, 3.39, 4.52 and 2.41 us after the 2 us ramp. The 1 ms ramp is not run (pending) |
 | R6 | loops opened at ports, at a valid operating point | bench stab: double injection at the break ports (vo/vg, cmo/cmi, svo/svg, OTA inputs) of the leaf cells wired as in pc_top, codes 0 and 127, and sat_violations at the operating point (row saturation, 0) | CI: margins integrator 87.9 to 88.0 deg, CMFB 65.6 to 68.9, servo 80.8 to 93.4, V-to-I 67.1 to 71.1; sat_violations 0. A block-level current-step ring-down at code 127 (dev run, not in a bench) rose with no overshoot at each corner, as 88 deg predicts. The CMFB compensation-slip fault is not built (pending) |
 | R7 | headroom on the extracted core | bench headroom maps pc_ota's transistors by their terminal nets; tests/test_netlist.py holds a renamed, split and swapped netlist and a missing device | tests pass in CI; the bench runs on the schematic until pc_ota is drawn |
-| R8 | switches at slow-cold | bench headroom prints vth_settle_ns, the on-resistance of every switch and R_on*C of each trim bit at slow; design/pdm/potentials.txt has a row per switch | CI, slow, 39 samples: vth settles within 1 mV in 10.6 to 12.5 ns (target 5 ns, pending as vth_settle); R_on*C of the trim bits 0.136 to 0.176 ns (target 0.2 ns, met); a dev run listed every switch's R_on at slow (tap selector 11.8 and 16.7 kohm, reversal 17.6 and 21.1 kohm, trim bit 0 4.8 kohm) |
+| R8 | switches at slow-cold | bench headroom prints vth_settle_ns, the on-resistance of every switch and R_on*C of each trim bit at slow; design/pdm/potentials.txt has a row per switch | CI, slow, 40 samples: vth settles within 1 mV in 10.6 to 12.5 ns (target 5 ns, pending as vth_settle); R_on*C of the trim bits 0.135 to 0.177 ns (target 0.2 ns, met); a dev run listed every switch's R_on at slow (tap selector 11.8 and 16.7 kohm, reversal 17.6 and 21.1 kohm, trim bit 0 4.8 kohm) |
 | R9 | trim search edge cases | not built (signoff/pending: search) | not run |
-| R10 | CI time | per-bench wall times of the CI run in the README | CI: 30 min 13 s for the whole `signoff run` on 8 cores, per-bench spans in the README |
+| R10 | CI time | per-bench wall times of the CI run in the README | CI: 31 min 16 s for the whole `signoff run` on 8 cores, per-bench spans in the README |
