@@ -82,7 +82,8 @@ def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=No
     (time s, volts).  initial maps nets to volts held while an operating
     point is found (.ic), in place of the start from 0 V."""
     vdd = corner.vdd if vdd is None else vdd
-    if stop_us is None:
+    counted = stop_us is None
+    if counted:
         stop_us = GUARD_US
         counting = ["stop when v(edges_done) > 0.5", "run"]
     else:
@@ -103,12 +104,12 @@ def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=No
     vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in outputs)
     lines += [f"xload clk 0 cap_cmim w={CLOCK_LOAD_UM}u l={CLOCK_LOAD_UM}u",
               "xtop vdd 0 en vref t0 t1 t2 t3 t4 t5 t6 clk pc_top"]
-    if stop_us == GUARD_US:
+    if counted:
         lines += edge_counter()
     if initial:
         lines.append(".ic " + " ".join(f"v({net})={volts:.4g}" for net, volts in initial.items()))
     saved = vectors + "".join(f" v({name})" for name in ("clk", "xtop.run") if name not in outputs)
-    if stop_us == GUARD_US:
+    if counted:
         saved += " v(edges_done)"
     lines += [f".save {saved} i(vsup)",
               f".tran {STEP_NS}n {stop_us}u 0 {MAX_STEP_NS}n" + ("" if initial else " uic"),

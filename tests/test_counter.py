@@ -73,3 +73,14 @@ def test_smaller_step_changes_only_the_largest_step():
 def test_smaller_step_without_a_largest_step_fails():
     with pytest.raises(measure.MeasureError):
         oscillator.smaller_step(".tran 0.5n 30u\n")
+
+
+def test_only_a_run_without_a_stop_time_is_counted(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1 method=trap\n.temp 27\n.param vdd=1.2\n")
+    corner = oscillator.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header),
+                                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+    assert "edges_done" in oscillator.deck(corner, 64)
+    timed = oscillator.deck(corner, 64, stop_us=oscillator.GUARD_US)
+    assert "edges_done" not in timed and f"{oscillator.GUARD_US}u" in timed
