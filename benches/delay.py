@@ -17,13 +17,24 @@ At -40, 27 and 125 C, at the corner's process and supply, it prints the
 largest and smallest t_d and t_rev, their largest spread over temperature
 for one slope and direction, and the largest spread of the mean of the
 rising and falling t_d at one slope, the part that enters the period.
+
+The same runs at 1.08, 1.2 and 1.32 V split t_d where the comparator's
+inner node ANALOG_NODE crosses vdd/2: the analog part before it and the
+CMOS part (rail-to-rail stages, latch, drivers) after it.  The largest
+parts and the CMOS part's spread over temperature and supply are printed,
+and so is every q edge beyond the one decision in each leg.
 """
+import concurrent.futures
 import sys
 
 import measure
 import oscillator
 
 TEMPS = (-40.0, 27.0, 125.0)
+SUPPLIES = (1.08, 1.2, 1.32)
+WORKERS = 2
+# drives the comparator's first rail-to-rail inverter
+ANALOG_NODE = "xcmp.x"
 SLOPES = (0.64e6, 1.16e6)   # V/s, the slow and fast ends of the ramp
 CODE = 64
 # outp lags the source by the time constant of R_s with C(64), about 30 ns;
@@ -40,17 +51,16 @@ LOOKBACK = 60e-9
 SLOPE_SPAN = 20e-9
 SLOPE_TOLERANCE = 0.03
 MAX_STEP_NS = 0.2          # 0.05 moves t_d by 3 ps or less
-OUTPUTS = ("outp", "vth", "q", "xrev.ga", "xrev.gb")
+OUTPUTS = ("outp", "vth", "q", "xrev.ga", "xrev.gb", ANALOG_NODE)
 LEVELS = ("tap_hi", "tap_lo", "vcmo", "vcmi")
 
 
-def cells(corner, temp, levels, source):
+def cells(corner, temp, vdd, levels, source):
     """The decision path and its bias.  source is the outp ramp source;
-    levels are the thresholds and common-mode levels at temp."""
-    vdd = corner.vdd
+    levels are the thresholds and common-mode levels at temp and vdd."""
     mirrored = "vrampn rampnx 0 " + oscillator.pwl(
         [(time, 2 * levels["vcmo"] - volts) for time, volts in ramp_pwl(levels, 0.0)])
-    lines = [f"pintail-clock decision path at {temp:g} C", corner.header_at(temp),
+    lines = [f"pintail-clock decision path at {temp:g} C, {vdd:g} V", corner.header_at(temp, vdd),
              f".include {corner.netlist_path}",
              "vsup vdd 0 {vdd}",
              f"ven enx 0 {vdd:g}",
@@ -60,11 +70,15 @@ def cells(corner, temp, levels, source):
     lines += oscillator.code_sources(CODE)
     lines += [
         "* bias, with the outputs this bench does not use loaded as in their cells",
-        "xvi    vdd 0 ena vref vi_gate vi_gate isrc iasrc ithr iota icmp isnk iserv run pc_vi",
+        "xvi    vdd 0 ena vref vi_gate vi_gate isrc iasrc ithr iota icmp isnk iserv run igm pc_vi",
         "xliota1 iota liota1 0 pc_runit",
         "xliota2 liota1 liota2 0 pc_runit",
-        "xliota3 liota2 lvbn 0 pc_runit",
-        "xliotad lvbn lvbn 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
+        "xliota3 liota2 lvbf 0 pc_runit",
+        "xliotad lvbf lvbf 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
+        "xligm1 igm ligm1 0 pc_runit",
+        "xligm2 ligm1 ligm2 0 pc_runit",
+        "xligm3 ligm2 lvbn 0 pc_runit",
+        "xligmd lvbn lvbn 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
         "xlisnk  isnk isnk 0 0 sg13_lv_nmos w=2u l=4u ng=2",
         "xliserv iserv iserv 0 0 sg13_lv_nmos w=4u l=2u ng=1",
         "* outp: the ramp through the OTA's 1/gm, the integrating bank to the summing node",
@@ -118,11 +132,11 @@ def unit_chain(net, units):
     return [f"xl{net}{index} {nodes[index]} {nodes[index + 1]} 0 pc_runit" for index in range(units)]
 
 
-def levels_deck(corner, temp):
+def levels_deck(corner, temp, vdd):
     """Operating point with outp held between the taps: the tap levels;
     then the lag of outp behind the ramp source as a time constant."""
     guess = {"tap_hi": 0.65, "tap_lo": 0.55, "vcmo": 0.60, "vcmi": 0.70}
-    lines = cells(corner, temp, guess, "dc 0.6 ac 1")
+    lines = cells(corner, temp, vdd, guess, "dc 0.6 ac 1")
     lines += [".control", "op"]
     lines += [f"let {name} = v({'xthr.' if name.startswith('tap') else ''}{name})" for name in LEVELS]
     lines += ["let run_level = v(run)", "print " + " ".join(LEVELS) + " run_level",
@@ -163,9 +177,9 @@ def ramp_pwl(levels, lead):
     return points
 
 
-def ramp_deck(corner, temp, levels):
+def ramp_deck(corner, temp, vdd, levels):
     points = ramp_pwl(levels, levels["tau"])
-    lines = cells(corner, temp, levels, oscillator.pwl(points))
+    lines = cells(corner, temp, vdd, levels, oscillator.pwl(points))
     vectors = " ".join(f"v({name})" for name in OUTPUTS)
     lines += [f".save {vectors}",
               f".tran 0.1n {points[-1][0] * 1e9:.1f}n 0 {MAX_STEP_NS}n",
@@ -182,35 +196,45 @@ def read_levels(output):
 
 
 def check_levels(values, vdd, temp):
+    where = f"{temp:g} C, {vdd:g} V"
     window = values["tap_hi"] - values["tap_lo"]
     if not 0.05 < window < 0.2:
-        raise measure.MeasureError(f"{temp:g} C: tap_hi - tap_lo is {window * 1e3:.1f} mV: the bias is not up")
+        raise measure.MeasureError(f"{where}: tap_hi - tap_lo is {window * 1e3:.1f} mV: the bias is not up")
     if values["run_level"] < vdd / 2:
-        raise measure.MeasureError(f"{temp:g} C: run is low at the operating point")
+        raise measure.MeasureError(f"{where}: run is low at the operating point")
     if not 10e-9 < values["tau"] < 100e-9:
-        raise measure.MeasureError(f"{temp:g} C: outp lags the source by {values['tau'] * 1e9:.3g} ns, "
+        raise measure.MeasureError(f"{where}: outp lags the source by {values['tau'] * 1e9:.3g} ns, "
                                    "not about 30 ns")
 
 
-def leg_edges(times, values, vdd, start, stop, direction, name):
+def leg_edge(times, values, vdd, start, stop, direction, name):
+    """The first edge of one sense in a leg."""
     edges = [time for time in measure.crossings(times, values, vdd / 2, direction) if start < time <= stop]
-    if len(edges) != 1:
-        raise measure.MeasureError(f"{len(edges)} {direction} edges of {name} in the leg from "
-                                   f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns, expected one")
-    return edges
+    if not edges:
+        raise measure.MeasureError(f"no {direction} edge of {name} in the leg from "
+                                   f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return edges[:1]
 
 
 def delays_at(waves, levels, vdd, temp):
-    """{(slope, direction): (t_d, t_rev, measured slope)} of the last triangle at each slope."""
-    times, outp, vth, q, gate_a, gate_b = waves
+    """{(slope, direction): (t_d, t_rev, measured slope, analog part, CMOS part)}
+    of the last triangle at each slope, and the q edges in every leg."""
+    times, outp, vth, q, gate_a, gate_b, node = waves
+    where = f"{temp:g} C, {vdd:g} V"
     _, _, found = legs(levels)
-    result = {}
+    result, counts = {}, []
     for start, stop, slope, measured in found:
         direction = "rise" if slope > 0 else "fall"
         # rising outp trips on tap_hi: q falls and phase b's gate gb rises
-        q_edge = leg_edges(times, q, vdd, start, stop, "fall" if slope > 0 else "rise", "q")
-        gate_edge = leg_edges(times, gate_b if slope > 0 else gate_a, vdd, start, stop, "rise",
-                              "gb" if slope > 0 else "ga")
+        decided = measure.edges_between(times, q, vdd / 2, start, stop)
+        counts.append(len(decided))
+        expected = "fall" if slope > 0 else "rise"
+        if not decided or decided[0][1] != expected:
+            raise measure.MeasureError(f"{where}: q does not {expected} first in the leg from "
+                                       f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        q_edge = [decided[0][0]]
+        gate_edge = leg_edge(times, gate_b if slope > 0 else gate_a, vdd, start, stop, "rise",
+                             "gb" if slope > 0 else "ga")
         if not measured:
             continue
         t_d = measure.decision_delays(times, outp, vth, q_edge, direction, LOOKBACK)[0]
@@ -218,27 +242,43 @@ def delays_at(waves, levels, vdd, temp):
         crossing = q_edge[0] - t_d
         seen = measure.slope_before(times, outp, crossing, SLOPE_SPAN)
         if abs(seen / slope - 1) > SLOPE_TOLERANCE:
-            raise measure.MeasureError(f"{temp:g} C: outp slope {seen * 1e-6:.3f} mV/ns before the crossing, "
+            raise measure.MeasureError(f"{where}: outp slope {seen * 1e-6:.3f} mV/ns before the crossing, "
                                        f"asked {slope * 1e-6:.3f}")
-        result[(abs(slope), direction)] = (t_d, t_rev, seen)
-    return result
+        analog, cmos = measure.delay_parts(times, node, vdd / 2, start, crossing, q_edge[0])
+        result[(abs(slope), direction)] = (t_d, t_rev, seen, analog, cmos)
+    return result, counts
+
+
+def run_point(corner, temp, vdd):
+    """Levels, then the ramps, at one temperature and supply in a folder of its own."""
+    folder = corner.folder / f"t{temp:g}_v{vdd:g}"
+    output = oscillator.spice.run(levels_deck(corner, temp, vdd), folder / "levels")
+    levels = read_levels(output)
+    check_levels(levels, vdd, temp)
+    oscillator.spice.run(ramp_deck(corner, temp, vdd, levels), folder / "ramp")
+    waves = measure.read_columns(folder / "ramp" / "ramp.txt", len(OUTPUTS))
+    return (levels,) + delays_at(waves, levels, vdd, temp)
 
 
 def main():
     corner = oscillator.Corner()
-    by_case = {}
-    for temp in TEMPS:
-        folder = corner.folder / f"t{temp:g}"
-        output = oscillator.spice.run(levels_deck(corner, temp), folder / "levels")
-        levels = read_levels(output)
-        check_levels(levels, corner.vdd, temp)
-        oscillator.spice.run(ramp_deck(corner, temp, levels), folder / "ramp")
-        waves = measure.read_columns(folder / "ramp" / "ramp.txt", len(OUTPUTS))
-        print(f"# {temp:g} C: tap_hi {levels['tap_hi']:.4f} V, tap_lo {levels['tap_lo']:.4f} V, "
-              f"vcmi {levels['vcmi']:.4f} V, tau {levels['tau'] * 1e9:.2f} ns")
-        for (slope, direction), (t_d, t_rev, seen) in sorted(delays_at(waves, levels, corner.vdd, temp).items()):
-            by_case.setdefault((slope, direction), {})[temp] = (t_d, t_rev)
-            print(f"# {temp:g} C, {slope * 1e-6:.2f} mV/ns {direction}: t_d {t_d * 1e9:.4f} ns, "
+    points = [(temp, vdd) for temp in TEMPS for vdd in sorted(set(SUPPLIES) | {corner.vdd})]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        runs = dict(zip(points, pool.map(lambda point: run_point(corner, *point), points)))
+
+    # t_d and t_rev at the corner's supply; the parts of t_d at every point
+    by_case, parts, extra = {}, {}, 0
+    for (temp, vdd), (levels, result, counts) in runs.items():
+        extra += sum(count - 1 for count in counts)
+        print(f"# {temp:g} C, {vdd:g} V: tap_hi {levels['tap_hi']:.4f} V, tap_lo {levels['tap_lo']:.4f} V, "
+              f"vcmi {levels['vcmi']:.4f} V, tau {levels['tau'] * 1e9:.2f} ns, "
+              "decisions per leg " + " ".join(str(count) for count in counts))
+        for (slope, direction), (t_d, t_rev, seen, analog, cmos) in sorted(result.items()):
+            if vdd == corner.vdd:
+                by_case.setdefault((slope, direction), {})[temp] = (t_d, t_rev)
+            parts.setdefault((slope, direction), []).append((analog, cmos))
+            print(f"# {temp:g} C, {vdd:g} V, {slope * 1e-6:.2f} mV/ns {direction}: t_d {t_d * 1e9:.4f} ns "
+                  f"= analog {analog * 1e9:.4f} + CMOS {cmos * 1e9:.4f} ns, "
                   f"t_rev {t_rev * 1e9:.4f} ns, outp slope {seen * 1e-6:.4f} mV/ns")
 
     t_d = {case: [pair[0] for pair in by_temp.values()] for case, by_temp in by_case.items()}
@@ -255,6 +295,14 @@ def main():
     print(f"t_rev_ns = {max(every_rev) * 1e9:.4f}")
     print(f"t_rev_min_ns = {min(every_rev) * 1e9:.4f}")
     print(f"t_rev_spread_ns = {measure.largest_spread(t_rev) * 1e9:.4f}")
+
+    analog = {case: [pair[0] for pair in pairs] for case, pairs in parts.items()}
+    cmos = {case: [pair[1] for pair in pairs] for case, pairs in parts.items()}
+    print(f"# analog part spread over temperature and supply {measure.largest_spread(analog) * 1e9:.4f} ns")
+    print(f"t_d_analog_ns = {max(max(values) for values in analog.values()) * 1e9:.4f}")
+    print(f"t_d_cmos_ns = {max(max(values) for values in cmos.values()) * 1e9:.4f}")
+    print(f"t_d_cmos_spread_ns = {measure.largest_spread(cmos) * 1e9:.4f}")
+    print(f"extra_decisions = {extra}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,11 @@
 At the corner's process: codes 0 and 127 at 27 C and 1.2 V, the code where
 the period (linear in C(k)) meets 250 ns, that code and its neighbour, and
 then the nine points of -40/27/125 C by 1.08/1.2/1.32 V at the nearer code.
+
+Every run is also split into dV/S, t_over and t_rec over its settled part,
+and its decisions are counted in each period from the first clk edge on.
+A run with a second decision in a half period gets no split; the bench
+then prints the frequency figures and extra_decisions and fails.
 """
 import concurrent.futures
 import sys
@@ -18,6 +23,7 @@ TRIM_VDD = 1.2
 TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 WORKERS = 2
+SETTLED = (oscillator.PERIODS + 1) * 300e-9   # the span reversal_figures reads, s
 
 
 def measure_points(corner, points):
@@ -30,6 +36,30 @@ def measure_points(corner, points):
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         return dict(pool.map(one, points))
+
+
+def index_from(times, time):
+    return next(index for index, value in enumerate(times) if value >= time)
+
+
+def split_point(waves, vdd):
+    """Decisions in each period from the first clk edge on, and the split
+    of the settled part, or None when a period holds a second decision."""
+    times, clk, outp, q, vth = waves[:5]
+    settle = times[-1] - SETTLED
+    started = measure.crossings(times, clk, vdd / 2, "rise")
+    if not started:
+        raise measure.MeasureError("clk never rises")
+
+    # periods of outp, not of clk: a second decision that reaches clk cuts
+    # a clk period in two, and each part then holds two decisions
+    level = measure.mean_between(times, outp, settle, times[-1])
+    first = index_from(times, started[0])
+    counts = measure.decisions_per_period(times[first:], outp[first:], level, q[first:], vdd / 2)
+    if measure.extra_decisions(counts):
+        return counts, None
+    first = index_from(times, settle)
+    return counts, measure.half_period_split(times[first:], outp[first:], vth[first:], q[first:], vdd)
 
 
 def main():
@@ -53,12 +83,20 @@ def main():
     sweep = measure_points(corner, points)
     frequencies = [value[0] for value in sweep.values()] + [f_trim]
 
-    steps, delays = [], []
-    for point, (frequency, waves) in list(sweep.items()) + list(trial.items()):
-        point_steps, point_delays = oscillator.reversal_figures(waves, point[2])
-        steps += point_steps
-        delays += point_delays
-        print(f"# point code {point[0]} {point[1]:g} C {point[2]:g} V: {frequency:.5f} MHz")
+    # split and decisions at every point
+    splits, extra = {}, 0
+    for point, (frequency, waves) in list(found.items()) + list(trial.items()) + list(sweep.items()):
+        counts, split = split_point(waves, point[2])
+        extra += measure.extra_decisions(counts)
+        splits[point] = split
+        label = f"# split code {point[0]} {point[1]:g} C {point[2]:g} V: f {frequency:.5f} MHz, "
+        decided = "decisions per period " + " ".join(str(count) for count in counts)
+        if split is None:
+            print(label + f"not split, {measure.extra_decisions(counts)} extra decisions, {decided}")
+            continue
+        print(label + f"dV_mv {split.dv * 1e3:.3f}, slope {split.slope * 1e-6:.4f} mV/ns, "
+              f"t_over_pct {split.t_over_pct:.3f}, t_rec_pct {split.t_rec_pct:.3f}, "
+              f"dv_s_pct {split.dv_s_pct:.3f}, {decided}")
 
     print(f"f0_mhz = {f_low:.6f}")
     print(f"f127_mhz = {f_high:.6f}")
@@ -67,9 +105,36 @@ def main():
     print(f"trim_err_pct = {abs(measure.error_pct(f_trim)):.4f}")
     print(f"drift_pct = {measure.drift_pct(frequencies, f_trim):.4f}")
     print(f"accuracy_pct = {measure.accuracy_pct(frequencies):.4f}")
+    print(f"extra_decisions = {extra}")
+    if extra:
+        unsplit = ", ".join(f"code {point[0]} {point[1]:g} C {point[2]:g} V" for point, split in splits.items()
+                            if split is None)
+        raise measure.MeasureError(f"second decisions at {unsplit}: no split or reversal figures")
+
+    steps, delays = [], []
+    for point, (frequency, waves) in list(sweep.items()) + list(trial.items()):
+        point_steps, point_delays = oscillator.reversal_figures(waves, point[2])
+        steps += point_steps
+        delays += point_delays
+        print(f"# point code {point[0]} {point[1]:g} C {point[2]:g} V: {frequency:.5f} MHz")
+
     print(f"step_mv = {max(steps):.4f}")
     print(f"t_d_ns = {max(delays):.4f}")
     print(f"t_d_spread_ns = {max(delays) - min(delays):.4f}")
+
+    # split against the trim point: dV/S in % of itself, the rest in % of the half period
+    trim = splits[(code, TRIM_TEMP, TRIM_VDD)]
+    nine = [splits[(code, temp, vdd)] for temp in TEMPS for vdd in SUPPLIES]
+    ratio = measure.largest_change([split.dv_s for split in nine], trim.dv_s, trim.dv_s)
+    over = measure.largest_change([split.t_over for split in nine], trim.t_over, trim.half_period)
+    lag = measure.largest_change([split.t_rec for split in nine], trim.t_rec, trim.half_period)
+    print(f"# largest changes from the trim point, signed: dV/S {ratio:+.3f}%, t_over {over:+.3f}%, "
+          f"t_rec {lag:+.3f}%")
+    print(f"dv_mv = {trim.dv * 1e3:.4f}")
+    print(f"slope_mv_ns = {trim.slope * 1e-6:.5f}")
+    print(f"ratio_spread_pct = {abs(ratio):.4f}")
+    print(f"t_over_spread_pct = {abs(over):.4f}")
+    print(f"t_rec_spread_pct = {abs(lag):.4f}")
 
 
 if __name__ == "__main__":

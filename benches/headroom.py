@@ -74,7 +74,7 @@ def bias_lines(corner, title):
              "vsup vdd 0 {vdd}",
              "vrefs vrx 0 0.3",
              "rref vrx vref 10k",
-             "xvi vdd 0 vdd vref vig vig isrc iasrc ithr iota icmp isnk iserv run pc_vi",
+             "xvi vdd 0 vdd vref vig vig isrc iasrc ithr iota icmp isnk iserv run igm pc_vi",
              "* loads of the other bias outputs"]
     for output in ("isrc", "iasrc", "isnk", "iserv", "icmp"):
         nets = [output] + [f"{output}_{index}" for index in range(1, LOAD_UNITS)] + ["0"]
@@ -133,7 +133,7 @@ def sweep_deck(corner, devices):
               "* inputs from the summing-node level: inp swept, inn held",
               "vinp inp vcmi 0",
               "vinn inn vcmi 0",
-              "xota vdd 0 vdd inp inn outp outn vcmo cm cm iota pc_ota",
+              "xota vdd 0 vdd inp inn outp outn vcmo cm cm iota igm pc_ota",
               ".save v(outp) v(outn) " + " ".join(probes),
               f".dc vinp {-SWEEP_MV * 1e-3} {SWEEP_MV * 1e-3} {step}",
               ".control", "run",

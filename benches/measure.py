@@ -6,6 +6,7 @@
 Every function raises MeasureError when its input is missing, garbled or too
 short to give the figure asked for; none returns a default.
 """
+import dataclasses
 import math
 import pathlib
 
@@ -312,6 +313,198 @@ def largest_spread(groups):
             raise MeasureError(f"group {name} has {len(values)} values, need two for a spread")
         spreads.append(max(values) - min(values))
     return max(spreads)
+
+
+# ---------------------------------------------------------------- half-period split
+THRESHOLD_LEAD = 2e-9      # vth is read this long before each decision
+RAMP_FIT = (0.6, 0.95)     # share of the way from an extreme to the next threshold crossing
+RAMP_SAMPLES = 16
+SPLIT_TOLERANCE = 0.01     # half periods from extremes and from decisions agree this closely
+
+
+@dataclasses.dataclass
+class Split:
+    """T/2 = dV/S + t_over + t_rec, in seconds, with the threshold step dV
+    and the ramp slope S (magnitude) behind them."""
+    half_period: float
+    dv: float
+    slope: float
+    dv_s: float
+    t_over: float
+    t_rec: float
+    overshoot_high: float
+    overshoot_low: float
+    half_periods: int
+
+    @property
+    def dv_s_pct(self):
+        return self.dv_s / self.half_period * 100.0
+
+    @property
+    def t_over_pct(self):
+        return self.t_over / self.half_period * 100.0
+
+    @property
+    def t_rec_pct(self):
+        return self.t_rec / self.half_period * 100.0
+
+
+def check_record(times, *traces):
+    """Raise unless every trace is a finite list as long as the time axis,
+    and the time axis holds three points or more and never runs back."""
+    if not times or len(times) < 3:
+        raise MeasureError(f"record has {len(times) if times else 0} points, need three")
+    for trace in traces:
+        if trace is None or len(trace) != len(times):
+            raise MeasureError("a trace is missing or differs in length from the time axis")
+    for trace in (times,) + traces:
+        if any(not math.isfinite(value) for value in trace):
+            raise MeasureError("nan or infinity in the record")
+    if any(later < earlier for earlier, later in zip(times, times[1:])) or times[-1] <= times[0]:
+        raise MeasureError("time axis runs back or stands still")
+
+
+def edges(times, values, level):
+    """(time, 'rise' or 'fall') of every crossing of level, in order."""
+    found = [(time, "rise") for time in crossings(times, values, level, "rise")]
+    found += [(time, "fall") for time in crossings(times, values, level, "fall")]
+    return sorted(found)
+
+
+def half_period_split(times, outp, vth, q, vdd, lead=THRESHOLD_LEAD):
+    """Split the half period of the settled records into dV/S, t_over and t_rec.
+
+    Decisions are q edges through vdd/2; outp rises while q is high.  Each
+    half period runs from the outp extreme after one decision to the extreme
+    after the next.  dV is the step of vth read `lead` before the two
+    decisions, S the slope of a line fitted to outp on the straight part
+    before it crosses the new threshold, and t_over the two overshoots past
+    the thresholds over S; t_rec is the rest.  Every figure is averaged over
+    the rising and over the falling half periods, then between the two.
+    The extremes are read as sampled, so a fast kick of the reversal
+    switches in the sense of travel counts in t_over, not in t_rec."""
+    check_record(times, outp, vth, q)
+    decisions = [(time, sense) for time, sense in edges(times, q, vdd / 2) if time - lead >= times[0]]
+    if len(decisions) < 4:
+        raise MeasureError(f"{len(decisions)} decisions, need four for a rising and a falling half period")
+    levels = [value_at(times, vth, time - lead) for time, _ in decisions]
+
+    # outp extreme after each decision but the last
+    extremes = []
+    for (time, sense), (following, _) in zip(decisions, decisions[1:]):
+        window = [index for index in range(len(times)) if time <= times[index] <= following]
+        if len(window) < 3:
+            raise MeasureError(f"record too coarse between the decisions at {time:.4g} and {following:.4g} s")
+        pick = max if sense == "fall" else min
+        index = pick(window, key=lambda point: outp[point])
+        if index in (window[0], window[-1]):
+            raise MeasureError(f"outp does not turn between the decisions at {time:.4g} and {following:.4g} s: "
+                               "q and outp disagree")
+        extremes.append(index)
+
+    # overshoot past tap_hi at each maximum, past tap_lo at each minimum
+    overshoots = {"high": [], "low": []}
+    for k, index in enumerate(extremes):
+        if decisions[k][1] == "fall":
+            overshoots["high"].append(outp[index] - levels[k])
+        else:
+            overshoots["low"].append(levels[k] - outp[index])
+
+    terms = {"rise": [], "fall": []}
+    for k in range(len(extremes) - 1):
+        start, stop = extremes[k], extremes[k + 1]
+        direction = decisions[k][1]
+        sign = -1.0 if direction == "fall" else 1.0
+        dv = sign * (levels[k + 1] - levels[k])
+        if dv <= 0:
+            raise MeasureError(f"vth steps against q at the decision at {decisions[k + 1][0]:.4g} s")
+        over_start = sign * (levels[k] - outp[start])
+        over_stop = sign * (outp[stop] - levels[k + 1])
+        if over_start <= 0 or over_stop <= 0:
+            raise MeasureError(f"outp turns before it passes the threshold near "
+                               f"{times[start if over_start <= 0 else stop]:.4g} s")
+
+        # slope on the straight part before the new threshold
+        end = next(index for index in range(stop, -1, -1) if times[index] <= decisions[k + 1][0])
+        found = crossings(times[start:end + 1], outp[start:end + 1], levels[k + 1], direction)
+        if not found:
+            raise MeasureError(f"outp does not {direction} through vth before the decision at "
+                               f"{decisions[k + 1][0]:.4g} s")
+        span = found[-1] - times[start]
+        fitted, _ = _line(times, outp, times[start] + RAMP_FIT[0] * span, times[start] + RAMP_FIT[1] * span,
+                          RAMP_SAMPLES)
+        slope = sign * fitted
+        if slope <= 0:
+            raise MeasureError(f"outp runs against q in the half period from {times[start]:.4g} s")
+
+        by_extremes = times[stop] - times[start]
+        by_decisions = decisions[k + 1][0] - decisions[k][0]
+        dv_s = dv / slope
+        t_over = (over_start + over_stop) / slope
+        terms[direction].append((by_extremes, by_decisions, dv, slope, dv_s, t_over, by_extremes - dv_s - t_over))
+    if not terms["rise"] or not terms["fall"]:
+        raise MeasureError("the record holds no rising or no falling half period")
+
+    def mean(values):
+        return sum(values) / len(values)
+
+    figures = [(mean([row[column] for row in terms["rise"]]) + mean([row[column] for row in terms["fall"]])) / 2
+               for column in range(7)]
+    half_period, by_decisions, dv, slope, dv_s, t_over, t_rec = figures
+    if abs(half_period / by_decisions - 1) > SPLIT_TOLERANCE:
+        raise MeasureError(f"terms do not add up: the half period is {half_period * 1e9:.3f} ns between "
+                           f"extremes but {by_decisions * 1e9:.3f} ns between decisions")
+    return Split(half_period, dv, slope, dv_s, t_over, t_rec, mean(overshoots["high"]), mean(overshoots["low"]),
+                 len(terms["rise"]) + len(terms["fall"]))
+
+
+def decisions_per_period(times, reference, reference_level, q, q_level):
+    """q edges of either sense in each period of the reference, from one of
+    its rising edges through reference_level to the next.  Fewer than two in
+    a period cannot happen in a running oscillator and fails."""
+    check_record(times, reference, q)
+    bounds = crossings(times, reference, reference_level, "rise")
+    if len(bounds) < 2:
+        raise MeasureError(f"{len(bounds)} rising edges of the reference, need two for a period")
+    found = [time for time, _ in edges(times, q, q_level)]
+    counts = [sum(1 for time in found if start < time <= stop) for start, stop in zip(bounds, bounds[1:])]
+    if min(counts) < 2:
+        raise MeasureError(f"a period holds {min(counts)} decisions, fewer than two")
+    return counts
+
+
+def extra_decisions(counts, expected=2):
+    """Decisions beyond `expected` in each period, summed."""
+    if not counts:
+        raise MeasureError("no periods counted")
+    return sum(max(count - expected, 0) for count in counts)
+
+
+def edges_between(times, values, level, start, stop):
+    """(time, sense) of the crossings of level after start, up to stop."""
+    return [(time, sense) for time, sense in edges(times, values, level) if start < time <= stop]
+
+
+def largest_change(values, reference, scale):
+    """The change from reference of largest magnitude, signed, in percent of scale."""
+    if not values:
+        raise MeasureError("no values for a change")
+    if not scale > 0:
+        raise MeasureError(f"scale {scale:.4g} must be positive")
+    changes = [(value - reference) / scale * 100.0 for value in values]
+    return max(changes, key=abs)
+
+
+def delay_parts(times, node, level, start, crossing, edge):
+    """A decision delay from the threshold crossing to the edge, split at the
+    last crossing of an inner node through level after start: (analog, CMOS)."""
+    if not start <= crossing <= edge:
+        raise MeasureError("the threshold crossing does not lie between the start and the edge")
+    found = edges_between(times, node, level, start, edge)
+    if not found:
+        raise MeasureError(f"the inner node does not cross {level:.4g} V between {start:.4g} and {edge:.4g} s")
+    middle = found[-1][0]
+    return middle - crossing, edge - middle
 
 
 # ---------------------------------------------------------------- headroom and switches

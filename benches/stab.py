@@ -207,7 +207,7 @@ def saturation_probes(corner):
     target = {device["name"]: device for device in netlist.devices(text, "pc_ota")}
     mapping = netlist.match(netlist.devices(schematic, "pc_ota"), list(target.values()))
     chosen = [("xota.", target[hit]) for hits in mapping.values() for hit in hits]
-    outputs = {"isrc", "iasrc", "ithr", "iota", "isnk", "iserv", "icmp"}
+    outputs = {"isrc", "iasrc", "ithr", "iota", "isnk", "iserv", "icmp", "igm"}
     sources = [("xvi.", device) for device in netlist.devices(text, "pc_vi") if device["d"] in outputs]
     if len(sources) < len(outputs):
         raise measure.MeasureError(f"pc_vi has {len(sources)} output devices, expected {len(outputs)}")

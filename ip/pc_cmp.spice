@@ -25,20 +25,21 @@ xm6   b    b    vdd  vdd sg13_lv_pmos w=2u   l=0.25u ng=1
 xm7   a    b    vdd  vdd sg13_lv_pmos w=2u   l=0.25u ng=1
 xm8   b    a    vdd  vdd sg13_lv_pmos w=2u   l=0.25u ng=1
 
-* output stage, a quarter of the diode currents
-xm9   y    a    vdd  vdd sg13_lv_pmos w=0.5u l=0.25u ng=1
-xm10  x    b    vdd  vdd sg13_lv_pmos w=0.5u l=0.25u ng=1
-xm11  y    y    vss  vss sg13_lv_nmos w=0.5u l=0.25u ng=1
-xm12  x    y    vss  vss sg13_lv_nmos w=0.5u l=0.25u ng=1
+* output stage at the full diode current: a quarter-current stage slewed x
+* slowly into the first inverter, whose trip point moves with supply
+xm9   y    a    vdd  vdd sg13_lv_pmos w=2u l=0.25u ng=1
+xm10  x    b    vdd  vdd sg13_lv_pmos w=2u l=0.25u ng=1
+xm11  y    y    vss  vss sg13_lv_nmos w=1u l=0.25u ng=1
+xm12  x    y    vss  vss sg13_lv_nmos w=1u l=0.25u ng=1
 xmx   x    enb  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* rail-to-rail outputs
-xm13p xb   x    vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm13n xb   x    vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm14p cp   xb   vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm14n cp   xb   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm15p xc   xb   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm15n xc   xb   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* rail-to-rail outputs, sized for the latch's doubled input gates
+xm13p xb   x    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm13n xb   x    vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm14p cp   xb   vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm14n cp   xb   vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm15p xc   xb   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm15n xc   xb   vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xm16p cn   xc   vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xm16n cn   xc   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pc_cmp

@@ -4,17 +4,20 @@
 * r only acts while run and en are both high, and run low forces q = 1, so a
 * clk high phase always ends on its own comparator decision and none starts
 * in reset. ena holds the bias on until a high phase in progress has ended.
+* The gates on the decision path (masked reset, NOR latch, first output
+* stages) are twice the minimum: their delay is the supply-dependent part of
+* the decision delay, which enters every half period twice.
 .subckt pc_latch vdd vss en run s r q qb clk ena runr
 
 * masked reset, rset = r and run and en
-xm1p  rsetb r    vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm2p  rsetb run  vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm3p  rsetb en   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm1n  rsetb r    n1   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-xm2n  n1    run  n2   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-xm3n  n2    en   vss  vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-xm4p  rset  rsetb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm4n  rset  rsetb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm1p  rsetb r    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm2p  rsetb run  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm3p  rsetb en   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm1n  rsetb r    n1   vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xm2n  n1    run  n2   vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xm3n  n2    en   vss  vss sg13_lv_nmos w=1.8u l=0.13u ng=1
+xm4p  rset  rsetb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm4n  rset  rsetb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * forced set, sset = s or not run
 xm5p  sb    s    vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -25,22 +28,22 @@ xm6n  sset  sb   n3   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xm7n  n3    run  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * NOR latch, qi = nor(rset, qbi), qbi = nor(sset, qi)
-xm8p  n4    rset vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm9p  qi    qbi  n4   vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm8n  qi    rset vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm9n  qi    qbi  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm10p n5    sset vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm11p qbi   qi   n5   vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm10n qbi   sset vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm11n qbi   qi   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm8p  n4    rset vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm9p  qi    qbi  n4   vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm8n  qi    rset vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm9n  qi    qbi  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm10p n5    sset vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm11p qbi   qi   n5   vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm10n qbi   sset vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm11n qbi   qi   vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * q and qb outputs, two stages each to keep the latch lightly loaded
-xm12p qx    qi   vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm12n qx    qi   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm12p qx    qi   vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm12n qx    qi   vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm13p q     qx   vdd  vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xm13n q     qx   vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1
-xm14p qbx   qbi  vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm14n qbx   qbi  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm14p qbx   qbi  vdd  vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm14n qbx   qbi  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm15p qb    qbx  vdd  vdd sg13_lv_pmos w=2.0u l=0.13u ng=1
 xm15n qb    qbx  vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 

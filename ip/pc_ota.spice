@@ -1,15 +1,18 @@
 * ----------------------------------------------------------------------------
 * pc_ota.spice  folded-cascode integrator OTA with CMFB
 * ----------------------------------------------------------------------------
-* Fully differential folded cascode, NMOS input pair at vcmi (0.70 V),
-* outputs at vcmo (0.60 V) +- 50 mV. Sizes are the rows of design/pdm/pc_ota.txt
-* (ss, -40 C, 1.08 V, 60 mV overdrive). iota (5 uA, sourced into the port)
-* sets every bias through the vbn diode and 3 pc_runit (60 k). The NMOS
+* Fully differential folded cascode, NMOS input pair at vcmi, outputs at
+* vcmo +- 50 mV (levels from pc_thr). Sizes are the rows of design/pdm/pc_ota.txt
+* (ss, -40 C, 1.08 V, 60 mV overdrive). igm, the constant-gm current (5 uA at
+* tt, 27 C), sets the pair, sink and CMFB currents through the vbn diode, so
+* the pair's gm*R and with it the integrator lag track R*C. iota, the flat
+* V-to-I current, biases only the PMOS cascode branch: on igm its I*R drop
+* would shrink at cold and leave the folding sources short of Vds. The NMOS
 * cascode gates come from one-device boost amplifiers that hold each sink
 * drain at a boost device's Vgs (design/pdm/pc_ota.txt predates the boost).
 * The CMFB amplifier's diode output cmo is joined to cmi (the folding-source
 * gates) in pc_top, so a stability deck can break the loop there.
-.subckt pc_ota vdd vss en inp inn outp outn vcmo cmo cmi iota
+.subckt pc_ota vdd vss en inp inn outp outn vcmo cmo cmi iota igm
 
 * enable
 xm_en_p   en_b en  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -25,8 +28,8 @@ xm_off_inn  inn  en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xm_off_outp outp en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 xm_off_outn outn en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 
-* bias: iota down 3 units onto the vbn diode (row bias_diode)
-xr_nbias1 iota       nbias_1  vss pc_runit
+* bias: igm down 3 units onto the vbn diode (row bias_diode)
+xr_nbias1 igm        nbias_1  vss pc_runit
 xr_nbias2 nbias_1    nbias_2  vss pc_runit
 xr_nbias3 nbias_2    vbn      vss pc_runit
 xm_bias   vbn  vbn  vss vss sg13_lv_nmos w=5.4u  l=1u ng=1
@@ -36,9 +39,16 @@ xr_pbias1 vbp_diode  pbias_1      vss pc_runit
 xr_pbias2 pbias_1    pbias_2      vss pc_runit
 xr_pbias3 pbias_2    vbp_cascode  vss pc_runit
 xr_pbias4 pbias_2    vbp_cascode  vss pc_runit
-xm_pbias_sink  vbp_cascode vbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1
-* cascode gate decoupling, 0.2 pF each
-xc_nbias  iota  vss          cap_cmim w=11.5u l=11.5u
+xm_pbias_sink  vbp_cascode vbf vss vss sg13_lv_nmos w=5.4u l=1u ng=1
+* flat bias for the cascode branch: iota down 3 units onto its own diode
+xr_fbias1 iota       fbias_1  vss pc_runit
+xr_fbias2 fbias_1    fbias_2  vss pc_runit
+xr_fbias3 fbias_2    vbf      vss pc_runit
+xm_fbias  vbf  vbf  vss vss sg13_lv_nmos w=5.4u  l=1u ng=1
+xm_off_vbf  vbf  en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* bias decoupling, 0.2 pF each
+xc_nbias  igm   vss          cap_cmim w=11.5u l=11.5u
+xc_fbias  iota  vss          cap_cmim w=11.5u l=11.5u
 xc_pbias  vdd   vbp_cascode  cap_cmim w=11.5u l=11.5u
 
 * input pair and tail (rows input, tail)
@@ -70,11 +80,12 @@ xm_off_ncgn ncg_n en_b      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xw_ncgp ncg_p vss cparasitic c=5f
 xw_ncgn ncg_n vss cparasitic c=5f
 
-* CMFB sense: 3 Mohm rhigh each side, bypassed by 0.3 pF
+* CMFB sense: 3 Mohm rhigh each side, bypassed by 60 fF, enough to hold
+* the sense lag at the CMFB crossover; each output carries its bypass as load
 xr_sense_p outp sense vss rhigh w=0.5u l=930u b=0
 xr_sense_n outn sense vss rhigh w=0.5u l=930u b=0
-xc_sense_p outp sense cap_cmim w=14.1u l=14.1u
-xc_sense_n outn sense cap_cmim w=14.1u l=14.1u
+xc_sense_p outp sense cap_cmim w=6.3u l=6.3u
+xc_sense_n outn sense cap_cmim w=6.3u l=6.3u
 * CMFB amplifier (rows cmfb_pair, cmfb_tail, cmfb_load)
 * sense rising takes current from the cmo diode, cmo rises, the folding sources ease
 xm_cm_ref   cmo        vcmo  cmfb_tail vss sg13_lv_nmos w=16.1u l=1u ng=2

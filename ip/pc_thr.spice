@@ -1,14 +1,17 @@
 * ----------------------------------------------------------------------------
 * pc_thr.spice  comparator threshold string and tap selector
 * ----------------------------------------------------------------------------
-* ithr runs down the string onto the replica diode. Each section between the
-* taps is two whole units in parallel, 10 kohm, so tap_hi - tap_lo is one
-* unit's drop at ithr.
+* ithr runs through a replica of a conducting reversal switch, then down the
+* string onto the replica diode. The switch replica keeps the ithr mirror
+* output at the Vds of isrc, which reaches sp through such a switch, so the
+* threshold and ramp currents keep their ratio over supply. Each section
+* between the taps is two whole units in parallel, 10 kohm, so
+* tap_hi - tap_lo is one unit's drop at ithr.
 .subckt pc_thr vdd vss ithr q qb vth vcmo vcmi
 
 * vcmi to tap_hi
-xra1 ithr   tap_hi vss pc_runit
-xra2 ithr   tap_hi vss pc_runit
+xra1 top    tap_hi vss pc_runit
+xra2 top    tap_hi vss pc_runit
 
 * tap_hi to vcmo
 xrb1 tap_hi vcmo   vss pc_runit
@@ -18,11 +21,16 @@ xrb2 tap_hi vcmo   vss pc_runit
 xrc1 vcmo   tap_lo vss pc_runit
 xrc2 vcmo   tap_lo vss pc_runit
 
-* replica diode, 0.55 V at 5 uA typical
-xmd  tap_lo tap_lo vss vss sg13_lv_nmos w=0.30u l=0.70u ng=1
+* replica diode, 0.52 V at 5 uA typical: 0.36 um puts vcmo mid-way in the
+* OTA's output window at ss, -40 C without starving the NMOS cascode at ff, 125 C
+xmd  tap_lo tap_lo vss vss sg13_lv_nmos w=0.36u l=0.70u ng=1
 
 * vcmi is the string top, joined by a short silicide link
-xrt  ithr   vcmi   vss rsil w=0.5u l=0.5u b=0
+xrt  top    vcmi   vss rsil w=0.5u l=0.5u b=0
+
+* reversal switch replica, on: same sizes as pc_rev's xs1n and xs1p
+xmrn ithr vdd top vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmrp ithr vss top vdd sg13_lv_pmos w=1u l=0.5u ng=1
 
 * tap_hi select, on when q = 1
 xmhn tap_hi q  vth vss sg13_lv_nmos w=1.0u l=0.5u ng=1

@@ -7,13 +7,13 @@
 .subckt pc_top vdd vss en vref t0 t1 t2 t3 t4 t5 t6 clk
 
 * bias, V-to-I and release
-xvi    vdd vss ena vref vi_gate vi_gate isrc iasrc ithr iota icmp isnk iserv run pc_vi
+xvi    vdd vss ena vref vi_gate vi_gate isrc iasrc ithr iota icmp isnk iserv run igm pc_vi
 
 * sink and input common-mode servo
 xsink  vdd vss ena sp sn vcmi isnk iserv snk asnk servo servo pc_sink
 
 * integrator
-xota   vdd vss ena sp sn outp outn vcmo cmfb cmfb iota pc_ota
+xota   vdd vss ena sp sn outp outn vcmo cmfb cmfb iota igm pc_ota
 xcapa  sp outn vdd vss t0 t1 t2 t3 t4 t5 t6 pc_cap
 xcapb  sn outp vdd vss t0 t1 t2 t3 t4 t5 t6 pc_cap
 
@@ -37,6 +37,7 @@ xwcp    cp    vss cparasitic c=3f
 xwcn    cn    vss cparasitic c=3f
 xwisrc  isrc  vss cparasitic c=5f
 xwiasrc iasrc vss cparasitic c=5f
+xwigm   igm   vss cparasitic c=5f
 xwsnk   snk   vss cparasitic c=5f
 xwasnk  asnk  vss cparasitic c=5f
 xwvcmo  vcmo  vss cparasitic c=4f

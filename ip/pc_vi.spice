@@ -5,7 +5,7 @@
 * Every PMOS current copy is built from the same finger, w=3.2u l=4u, which
 * carries 1 uA: an output of n uA is n fingers of that device.
 * vo (OTA output) and vg (follower gate) are joined outside, in pc_top.
-.subckt pc_vi vdd vss en vref vo vg isrc iasrc ithr iota icmp isnk iserv run
+.subckt pc_vi vdd vss en vref vo vg isrc iasrc ithr iota icmp isnk iserv run igm
 
 * enable inverter
 xpen  enb  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -45,19 +45,25 @@ xpsnk  isnk  vp vdd vdd sg13_lv_pmos w=16u  l=4u ng=5
 xpserv iserv vp vdd vdd sg13_lv_pmos w=6.4u l=4u ng=2
 
 * --- constant-gm cell --------------------------------------------------------
-* beta multiplier in weak inversion: I = n*kT/q*ln(4)/R, gm = I/(n*kT/q)
+* beta multiplier in weak inversion: I = n*kT/q*ln(5)/R, gm = I/(n*kT/q)
 xpc1  vpc  vpc  vdd  vdd  sg13_lv_pmos w=9.6u l=4u ng=3
-xpc2  nc   vpc  vdd  vdd  sg13_lv_pmos w=9.6u l=4u ng=3
+xpc2  ncc  vpc  vdd  vdd  sg13_lv_pmos w=9.6u l=4u ng=3
 xnc1  nc   nc   vss  vss  sg13_lv_nmos w=4u   l=1u ng=1
-* four times the unit of xnc1
-xnc2  vpc  nc   rc   vss  sg13_lv_nmos w=16u  l=1u ng=4
+* five times the unit of xnc1
+xnc2  nd2  nc   rc   vss  sg13_lv_nmos w=20u  l=1u ng=5
 xrc1  rc   rc1  vss  pc_runit
 xrc2  rc1  vss  vss  pc_runit
-* output, ten fingers against three in a branch
+* Cascodes hold xnc2's drain near nc instead of at vdd - Vsg: without them the
+* cell current moved 10% over 1.08 to 1.32 V. xncc1 is the weaker device, so
+* nd2 sits above nc and xnc2 stays saturated at 125 C.
+xncc1 ncc  ncc  nc   vss  sg13_lv_nmos w=1u   l=8u ng=1
+xncc2 vpc  ncc  nd2  vss  sg13_lv_nmos w=4u   l=4u ng=1
+* outputs, ten fingers each against three in a branch: comparator and OTA
 xpcmp icmp vpc  vdd  vdd  sg13_lv_pmos w=32u  l=4u ng=10
+xpgm  igm  vpc  vdd  vdd  sg13_lv_pmos w=32u  l=4u ng=10
 
 * --- start-up ----------------------------------------------------------------
-* While ks is low, current is pushed into vo and into nc. Once both mirrors
+* While ks is low, current is pushed into vo and into ncc. Once both mirrors
 * conduct, the sense stack pulls ks to vdd, which ends the injection; in
 * steady state neither branch carries current.
 xps1  ks1  vp   vdd  vdd  sg13_lv_pmos w=3.2u l=4u ng=1
@@ -66,7 +72,7 @@ xnks  ks   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcks  ks   vss  cap_cmim w=5u l=5u
 xpi0  inj  enb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
 xpi1  vo   ks   inj  vdd  sg13_lv_pmos w=0.5u l=2u ng=1
-xpi2  nc   ks   inj  vdd  sg13_lv_pmos w=0.5u l=2u ng=1
+xpi2  ncc  ks   inj  vdd  sg13_lv_pmos w=0.5u l=2u ng=1
 
 * --- power-down --------------------------------------------------------------
 xpoff1 vp   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -75,6 +81,7 @@ xnoff1 vo   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnoff2 vg   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnoff3 na   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnoff4 nc   enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnoff5 ncc  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- run detector ------------------------------------------------------------
 * A half-finger copy, 0.5 uA, into 42 units gives vdet = vref at 71% of I.

@@ -514,3 +514,236 @@ def test_mean_outside_the_record_fails():
         measure.mean_between([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
     with pytest.raises(measure.MeasureError):
         measure.mean_between([0.0, 1.0], [1.0, 1.0], 0.6, 0.6)
+
+
+# ---------------------------------------------------------------- half-period split
+def pwl_at(points, time):
+    """Value of a list of (time, value) corners at one time, held past its ends."""
+    if time <= points[0][0]:
+        return points[0][1]
+    for (time_a, value_a), (time_b, value_b) in zip(points, points[1:]):
+        if time <= time_b:
+            share = 0.0 if time_b == time_a else (time - time_a) / (time_b - time_a)
+            return value_a + (value_b - value_a) * share
+    return points[-1][1]
+
+
+def relaxation(slope_rise=0.9e6, slope_fall=0.9e6, over_high=5e-3, over_low=5e-3, rec_rise=8e-9, rec_fall=8e-9,
+               cycles=4, delay=2e-9, late=None, glitch=None, tap_hi=0.65, tap_lo=0.55, vdd=1.2, step=0.5e-9):
+    """times, outp, vth, q and clk of an ideal oscillator: outp holds flat
+    for t_rec after each reversal, then ramps through the threshold to a
+    known overshoot, where it reverses.  It starts at a minimum with q high.
+    q switches `delay` after each threshold crossing (plus late[k] at
+    decision k), vth 0.2 ns after q.  glitch = k flips q back 3 ns after
+    decision k and again 3 ns later."""
+    late = late or {}
+    outp = [(0.0, tap_lo - over_low)]
+    decisions, time = [], 0.0
+    for _ in range(cycles):
+        for slope, over_start, over_stop, rec, level in ((slope_rise, over_low, over_high, rec_rise, tap_hi),
+                                                           (slope_fall, over_high, over_low, rec_fall, tap_lo)):
+            time += rec
+            outp.append((time, outp[-1][1]))
+            crossing = time + (tap_hi - tap_lo + over_start) / slope
+            time += (tap_hi - tap_lo + over_start + over_stop) / slope
+            outp.append((time, level + (over_stop if level == tap_hi else -over_stop)))
+            decisions.append(crossing + delay + late.get(len(decisions), 0.0))
+    outp.append((time + rec_rise, outp[-1][1]))
+
+    q, vth = [(0.0, vdd)], [(0.0, tap_hi)]
+    flips = []
+    for index, edge in enumerate(decisions):
+        flips.append(edge)
+        if index == glitch:
+            flips += [edge + 3e-9, edge + 6e-9]
+    for edge in flips:
+        high = q[-1][1] < vdd / 2
+        q += [(edge - 0.05e-9, q[-1][1]), (edge + 0.05e-9, vdd if high else 0.0)]
+        vth += [(edge + 0.1e-9, vth[-1][1]), (edge + 0.3e-9, tap_hi if high else tap_lo)]
+
+    corners = {point for trace in (outp, q, vth) for point, _ in trace}
+    grid = {index * step for index in range(int(outp[-1][0] / step) + 1)}
+    times = sorted(corners | grid)
+    q_values = [pwl_at(q, t) for t in times]
+    return (times, [pwl_at(outp, t) for t in times], [pwl_at(vth, t) for t in times], q_values,
+            [vdd - value for value in q_values])
+
+
+def expected_split(slope_rise, slope_fall, over_high, over_low, rec_rise, rec_fall, dv=0.1):
+    dv_s = (dv / slope_rise + dv / slope_fall) / 2
+    t_over = ((over_high + over_low) / slope_rise + (over_high + over_low) / slope_fall) / 2
+    t_rec = (rec_rise + rec_fall) / 2
+    return dv_s, t_over, t_rec, dv_s + t_over + t_rec
+
+
+UNEQUAL = [dict(slope_rise=0.8e6, slope_fall=1.2e6, over_high=6e-3, over_low=3e-3, rec_rise=9e-9, rec_fall=5e-9),
+           dict(slope_rise=1.2e6, slope_fall=0.8e6, over_high=3e-3, over_low=6e-3, rec_rise=5e-9, rec_fall=9e-9)]
+
+
+@pytest.mark.parametrize("shape", UNEQUAL)
+def test_split_of_a_known_oscillator_in_either_order(shape):
+    times, outp, vth, q, _ = relaxation(**shape)
+    split = measure.half_period_split(times, outp, vth, q, 1.2)
+    dv_s, t_over, t_rec, half_period = expected_split(**shape)
+    assert split.dv == pytest.approx(0.1, rel=1e-9)
+    assert split.slope == pytest.approx(1.0e6, rel=1e-9)
+    assert split.dv_s == pytest.approx(dv_s, rel=1e-9)
+    assert split.t_over == pytest.approx(t_over, rel=1e-9)
+    assert split.t_rec == pytest.approx(t_rec, rel=1e-6)
+    assert split.half_period == pytest.approx(half_period, rel=1e-9)
+    assert split.overshoot_high == pytest.approx(shape["over_high"], rel=1e-9)
+    assert split.overshoot_low == pytest.approx(shape["over_low"], rel=1e-9)
+    assert split.t_over_pct == pytest.approx(t_over / half_period * 100, rel=1e-9)
+    assert split.dv_s_pct + split.t_over_pct + split.t_rec_pct == pytest.approx(100.0, rel=1e-12)
+    assert split.half_periods == 6
+
+
+def test_split_near_the_first_cut_at_typical():
+    # 100 mV at 0.933 mV/ns, 4.8 mV past each tap and 7.8 ns of lag: 107.2 + 10.3 + 7.8 ns
+    shape = dict(slope_rise=0.933e6, slope_fall=0.933e6, over_high=4.8e-3, over_low=4.8e-3,
+                 rec_rise=7.79e-9, rec_fall=7.79e-9)
+    split = measure.half_period_split(*relaxation(**shape)[:4], 1.2)
+    assert split.dv_s * 1e9 == pytest.approx(107.18, abs=0.01)
+    assert split.t_over * 1e9 == pytest.approx(10.29, abs=0.01)
+    assert split.t_rec * 1e9 == pytest.approx(7.79, abs=0.01)
+    assert split.half_period * 1e9 == pytest.approx(125.26, abs=0.01)
+
+
+def test_split_tells_a_factor_of_two_in_slope():
+    slow = measure.half_period_split(*relaxation()[:4], 1.2)
+    fast = measure.half_period_split(*relaxation(slope_rise=1.8e6, slope_fall=1.8e6)[:4], 1.2)
+    assert fast.slope == pytest.approx(2 * slow.slope, rel=1e-9)
+    assert fast.dv_s == pytest.approx(slow.dv_s / 2, rel=1e-9)
+    assert fast.t_over == pytest.approx(slow.t_over / 2, rel=1e-9)
+    assert fast.t_rec == pytest.approx(slow.t_rec, rel=1e-6)
+
+
+def test_split_does_not_depend_on_the_decision_delay():
+    early = measure.half_period_split(*relaxation(delay=1e-9)[:4], 1.2)
+    late = measure.half_period_split(*relaxation(delay=4e-9)[:4], 1.2)
+    assert late.t_over == pytest.approx(early.t_over, rel=1e-9)
+    assert late.t_rec == pytest.approx(early.t_rec, rel=1e-6)
+
+
+def test_split_with_q_inverted_fails():
+    times, outp, vth, q, _ = relaxation()
+    with pytest.raises(measure.MeasureError, match="disagree|against"):
+        measure.half_period_split(times, outp, vth, [1.2 - value for value in q], 1.2)
+
+
+def test_split_with_outp_mirrored_fails():
+    times, outp, vth, q, _ = relaxation()
+    with pytest.raises(measure.MeasureError):
+        measure.half_period_split(times, [1.2 - value for value in outp], vth, q, 1.2)
+
+
+def test_split_with_the_taps_swapped_fails():
+    times, outp, vth, q, _ = relaxation()
+    with pytest.raises(measure.MeasureError, match="vth steps against q"):
+        measure.half_period_split(times, outp, [1.2 - value for value in vth], q, 1.2)
+
+
+def test_split_with_a_decision_after_the_reversal_fails():
+    times, outp, vth, q, _ = relaxation(late={3: 10e-9})
+    with pytest.raises(measure.MeasureError):
+        measure.half_period_split(times, outp, vth, q, 1.2)
+
+
+def test_split_whose_terms_do_not_add_up_fails():
+    # a late first decision moves the half period between decisions by 2 ns, not between extremes
+    times, outp, vth, q, _ = relaxation(cycles=2, over_high=8e-3, late={0: 4e-9})
+    with pytest.raises(measure.MeasureError, match="add up"):
+        measure.half_period_split(times, outp, vth, q, 1.2)
+
+
+def test_split_of_a_missing_short_or_garbled_record_fails():
+    times, outp, vth, q, _ = relaxation()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.half_period_split(times, outp, None, q, 1.2)
+    with pytest.raises(measure.MeasureError, match="length"):
+        measure.half_period_split(times, outp, vth[:-1], q, 1.2)
+    with pytest.raises(measure.MeasureError, match="nan"):
+        measure.half_period_split(times, outp[:9] + [float("nan")] + outp[10:], vth, q, 1.2)
+    with pytest.raises(measure.MeasureError, match="runs back"):
+        measure.half_period_split(list(reversed(times)), outp, vth, q, 1.2)
+    with pytest.raises(measure.MeasureError, match="points"):
+        measure.half_period_split([], [], [], [], 1.2)
+    with pytest.raises(measure.MeasureError, match="decisions"):
+        measure.half_period_split(*relaxation(cycles=1)[:4], 1.2)
+    with pytest.raises(measure.MeasureError, match="decisions"):
+        measure.half_period_split(times, outp, vth, [1.2] * len(times), 1.2)
+
+
+# ---------------------------------------------------------------- decisions per period
+def test_two_decisions_in_every_period():
+    times, outp, _, q, _ = relaxation(cycles=5)
+    counts = measure.decisions_per_period(times, outp, 0.6, q, 0.6)
+    assert counts == [2, 2, 2, 2]
+    assert measure.extra_decisions(counts) == 0
+
+
+def test_a_second_decision_in_one_half_period_is_counted():
+    times, outp, _, q, clk = relaxation(cycles=5, glitch=4)
+    counts = measure.decisions_per_period(times, outp, 0.6, q, 0.6)
+    assert sorted(counts) == [2, 2, 2, 4]
+    assert measure.extra_decisions(counts) == 2
+    # clk follows q and splits its own period at the glitch: counted by clk, it hides
+    assert measure.extra_decisions(measure.decisions_per_period(times, clk, 0.6, q, 0.6)) == 0
+
+
+def test_decision_count_without_periods_or_with_too_few_decisions_fails():
+    times, outp, _, q, _ = relaxation(cycles=5)
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        measure.decisions_per_period(times, [0.6] * len(times), 0.6, q, 0.6)
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.decisions_per_period(times, outp, 0.6, [1.2] * len(times), 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.decisions_per_period(times, outp[:-1], 0.6, q, 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.extra_decisions([])
+
+
+# ---------------------------------------------------------------- changes and delay parts
+def test_largest_change_keeps_its_sign_in_either_order():
+    assert measure.largest_change([101.0, 97.0, 100.5], 100.0, 100.0) == pytest.approx(-3.0)
+    assert measure.largest_change([97.0, 101.0], 100.0, 100.0) == pytest.approx(-3.0)
+    assert measure.largest_change([99.0, 103.0], 100.0, 100.0) == pytest.approx(3.0)
+    assert measure.largest_change([103.0, 99.0], 100.0, 50.0) == pytest.approx(6.0)
+
+
+def test_largest_change_of_nothing_or_on_no_scale_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_change([], 1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_change([1.0], 1.0, 0.0)
+
+
+def inner_node(rise_at, fall_at=None):
+    times = [index * 0.05e-9 for index in range(401)]
+    values = [1.2 if rise_at <= time and (fall_at is None or time < fall_at) else 0.0 for time in times]
+    return times, values
+
+
+def test_delay_parts_split_at_the_inner_node():
+    times, node = inner_node(7.0e-9)
+    analog, cmos = measure.delay_parts(times, node, 0.6, 1e-9, 5e-9, 8e-9)
+    assert analog == pytest.approx(1.975e-9, abs=1e-12)
+    assert cmos == pytest.approx(1.025e-9, abs=1e-12)
+    times, node = inner_node(1.0e-9, 6.0e-9)
+    analog, cmos = measure.delay_parts(times, node, 0.6, 2e-9, 5e-9, 8e-9)
+    assert analog == pytest.approx(0.975e-9, abs=1e-12)
+    assert cmos == pytest.approx(2.025e-9, abs=1e-12)
+
+
+def test_delay_parts_without_an_inner_edge_fail():
+    times, node = inner_node(9.0e-9)
+    with pytest.raises(measure.MeasureError, match="inner node"):
+        measure.delay_parts(times, node, 0.6, 1e-9, 5e-9, 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.delay_parts(times, node, 0.6, 1e-9, 9e-9, 8e-9)
+
+
+def test_edges_between_counts_either_sense():
+    times, node = inner_node(3.0e-9, 6.0e-9)
+    assert [sense for _, sense in measure.edges_between(times, node, 0.6, 0.0, 20e-9)] == ["rise", "fall"]
+    assert measure.edges_between(times, node, 0.6, 4e-9, 5e-9) == []

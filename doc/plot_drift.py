@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # plot_drift.py  datasheet plot of frequency over temperature and supply
 # ----------------------------------------------------------------------------
-"""Writes docs/drift.png from the '# point' lines that bench drift leaves in
+"""Writes doc/drift.png from the '# point' lines that bench drift leaves in
 its command.log at each corner of a signoff run folder.
 
-    python3 docs/plot_drift.py build/signoff/pintail/spec/drift docs/drift.png
+    python3 doc/plot_drift.py build/signoff/pintail/spec/drift doc/drift.png
 """
 import pathlib
 import re
