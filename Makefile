@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all deps sim check test lock signoff pending sweeps resistors pdm clean
+.PHONY: all deps sim check test lock signoff pending sweeps resistors pdm crossings clean
 
 all: check
 
@@ -28,13 +28,13 @@ test: deps
 lock:
 	$(SIGNOFF) lock
 
-signoff: deps
+signoff: deps layout
 	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test lock signoff pending
+check: test lock layout signoff rules pending
 
 # ---------------------------------------------------------------- design scripts
 resistors: deps
@@ -42,6 +42,37 @@ resistors: deps
 
 pdm: deps
 	$(PYTHON) design/pdm.py
+	$(PYTHON) design/pdm.py --process tt --temp 125 --vdd 1.08
+	$(PYTHON) design/pdm.py --process ff --temp 125 --vdd 1.08
+
+# ---------------------------------------------------------------- layout
+# The drawn OTA core, from the kit's PCells, to build/gds/pc_ota.gds.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/pc_ota.py
+
+# ---------------------------------------------------------------- layout rules
+# LU.b and wide-metal spacing on the drawn OTA.  layout is phony because the
+# layout/ directory would otherwise stand in for the built GDS.
+.PHONY: rules layout
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/pc_ota.gds
+
+# ---------------------------------------------------------------- corner crossings
+# Each block's shortest bench at the crossings of signoff/crossings/, outside
+# CI; one chain a bench, corners in turn. Logs go to build/crossings/.
+CROSSINGS       := ss_cold ff_hot_low ss_bcs ff_wcs sf fs
+CROSS_BENCHES   := stab delay supply startup headroom
+crossings: deps
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      $(SIGNOFF) sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	        > build/crossings/$${corner}_$$bench.log 2>&1 \
+	        || echo "FAILED $$bench at $$corner" >> build/crossings/$${corner}_$$bench.log; \
+	    done ) & \
+	done; wait
+	@grep -h -E "^(row |FAILED)" build/crossings/*.log | sort
 
 clean:
 	rm -rf build

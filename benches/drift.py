@@ -132,6 +132,8 @@ def main():
           f"t_rec {lag:+.3f}%")
     print(f"dv_mv = {trim.dv * 1e3:.4f}")
     print(f"slope_mv_ns = {trim.slope * 1e-6:.5f}")
+    print(f"t_over_ns = {trim.t_over * 1e9:.4f}")
+    print(f"t_rec_ns = {trim.t_rec * 1e9:.4f}")
     print(f"ratio_spread_pct = {abs(ratio):.4f}")
     print(f"t_over_spread_pct = {abs(over):.4f}")
     print(f"t_rec_spread_pct = {abs(lag):.4f}")

@@ -77,8 +77,6 @@ xm_bload_p  ncg_p vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
 xm_bload_n  ncg_n vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
 xm_off_ncgp ncg_p en_b      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xm_off_ncgn ncg_n en_b      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xw_ncgp ncg_p vss cparasitic c=5f
-xw_ncgn ncg_n vss cparasitic c=5f
 
 * CMFB sense: 3 Mohm rhigh each side, bypassed by 60 fF, enough to hold
 * the sense lag at the CMFB crossover; each output carries its bypass as load
@@ -94,9 +92,4 @@ xm_cm_tail  cmfb_tail  vbn   vss       vss sg13_lv_nmos w=32.4u l=1u ng=6
 xm_cm_load  cmo        cmo   vdd       vdd sg13_lv_pmos w=24.9u l=0.5u ng=3
 xm_cm_dump  cmfb_dump  cmfb_dump vdd   vdd sg13_lv_pmos w=24.9u l=0.5u ng=3
 
-* wire loads
-xw_outp  outp  vss cparasitic c=5f
-xw_outn  outn  vss cparasitic c=5f
-xw_cmo   cmo   vss cparasitic c=5f
-xw_vbn   vbn   vss cparasitic c=5f
 .ends pc_ota

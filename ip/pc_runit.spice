@@ -8,5 +8,5 @@
 * rppd body, 72.9 squares at 0.5 um: +170 ppm/K, heads -950 ppm/K
 xrppd  a  mid vss rppd  w=0.5u l=36.46u b=0
 * rhigh: -2300 ppm/K
-xrhigh mid b  vss rhigh w=1.0u l=0.544u b=0
+xrhigh mid b  vss rhigh w=1.0u l=0.545u b=0
 .ends pc_runit

@@ -117,3 +117,56 @@ short of 50 mV in 9 of 40 mismatch samples (row headroom_vds, pending).
   still high. The trim bits' R_on*C stays within 0.2 ns and the oscillator runs at every corner,
   but vth settles in 11 to 12 ns, not 5 ns. Not fixed yet: the switches move to longer L, where
   the reverse short-channel effect lowers the threshold (signoff/pending: switch_overdrive).
+
+## 9 Drift, second round: the half-period split
+
+Bench drift now splits every point into T/2 = dV/S + t_over + t_rec (measure.half_period_split):
+dV is vth just before each decision, S the slope fitted on the straight part of each ramp, t_over
+the overshoot past the threshold at both ends over S, and t_rec what is left, the integrator's lag
+after each reversal. Note that outp's extreme includes the reversal switches' kick, a spike about
+0.3 ns wide, so t_over carries that too. The attempts below continue the numbering of section 7.
+Each was run as bench drift (benches/drift.py) on a scratch copy of ip/ with signoff's corner
+header, schematic netlists, before it went into ip/.
+
+The table gives the drift (and accuracy) at each corner.
+
+| attempt | change | tt | slow | fast |
+|---|---|---|---|---|
+| 4 | pair, sinks and CMFB tail on the constant-gm current (igm); cascode branch on the flat iota; CMFB bypass 0.3 pF to 60 fF | 2.02% (1.83%) | 2.59% (2.37%) | 1.30% (1.20%) |
+| 5 | 4, and cascodes in the constant-gm cell; a reversal-switch replica in the ithr path; replica diode 0.30 to 0.36 um; composite share 0.93 to 0.955 | 1.15% (1.14%) | 1.58% (1.69%) | 0.77% (0.93%) |
+| 6 | 5, and the comparator's output stage at the full diode current; decision-path gates of pc_cmp, pc_latch and pc_rev twice the minimum | 1.02% (0.98%) | 1.34% (1.31%) | 0.78% (0.91%) |
+
+The next table gives the split at the worst point of each corner: the change of each term from
+the trim point in % of the half period (+ is slower), beside the change of f.
+
+| attempt | corner, point | df | dV/S | t_over | t_rec |
+|---|---|---|---|---|---|
+| 4 | tt, -40 C, 1.08 V | -2.02 | +0.52 | +1.06 | +0.49 |
+| 4 | slow, -40 C, 1.08 V | -2.59 | +0.55 | +1.91 | +0.20 |
+| 4 | fast, -40 C, 1.08 V | -1.30 | +0.30 | +0.64 | +0.38 |
+| 5 | tt, -40 C, 1.08 V | -1.15 | -0.19 | +0.94 | +0.41 |
+| 5 | slow, -40 C, 1.08 V | -1.58 | -0.16 | +1.69 | +0.08 |
+| 5 | fast, 125 C, 1.08 V | -0.77 | +0.52 | -0.15 | +0.41 |
+| 6 | tt, -40 C, 1.08 V | -1.02 | -0.19 | +0.84 | +0.38 |
+| 6 | slow, -40 C, 1.08 V | -1.34 | -0.18 | +1.44 | +0.10 |
+| 6 | fast, 125 C, 1.08 V | -0.78 | +0.52 | -0.12 | +0.38 |
+
+- Attempt 4 (t_rec): the lag became flat with temperature, but the supply term grew. The review of
+  the change (doc/design_review.rst, R17) traced it to the constant-gm cell itself: xnc2's drain
+  sat at vdd - Vsg, and the cell current moved 10% over 1.08 to 1.32 V (ngspice op of pc_vi, every
+  corner), so the OTA's gm moved with supply. Slow got worse (2.39% to 2.59%).
+- Attempt 5: cascodes on the NMOS side of the cell cut the supply term of its current to 2%
+  (the rest is the output mirrors' own Vds). The first cascode left xnc2 in its linear region at
+  125 C (3.7 uA instead of 5.1 uA at tt); xncc1, the weaker cascode, and a ratio of 5 instead of 4
+  restored 4.9 uA. With every term flatter, the rise of f with temperature, 0.7 to 1.6% from -40
+  to 125 C at all corners, stood out: the share 0.955 tilts the composite to about +60 ppm/K at
+  res typ (design/resistor_share.py geometry) and cancels most of it.
+- Attempt 6 (t_over): the decision path, read node by node at slow, -40 C (xcmp.x to the switch
+  gates in pc_rev), took 2.1 ns at 1.08 V and 1.2 ns at 1.32 V; the quarter-current output stage
+  slewed x slowly into the first inverter, 0.63 ns of it. With the output stage at full current
+  and the path's gates doubled, drift is met at all three corners on the schematic.
+
+What is left is t_over at slow and cold: +1.44% of the half period at -40 C, 1.08 V, from the
+CMOS part of the decision path (t_d_cmos of bench delay). The revision's own targets for the
+split (t_rec 3 ns, the spreads of t_over and t_rec within 0.3%) are not met and stay pending with
+their figures; the drift and accuracy rows are met without them.
