@@ -69,10 +69,10 @@ crossings: deps
 	  ( for corner in $(CROSSINGS); do \
 	      $(SIGNOFF) sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	        > build/crossings/$${corner}_$$bench.log 2>&1 \
-	        || echo "FAILED $$bench at $$corner" >> build/crossings/$${corner}_$$bench.log; \
+	        || echo "EXIT $$? of $$bench at $$corner (a missed row or a failed run)" >> build/crossings/$${corner}_$$bench.log; \
 	    done ) & \
 	done; wait
-	@grep -h -E "^(row |FAILED)" build/crossings/*.log | sort
+	@grep -h -E "^(row |EXIT)" build/crossings/*.log | sort
 
 clean:
 	rm -rf build

@@ -282,7 +282,10 @@ def main():
     code = max(lags, key=lags.get)
     sense_lag = lags[code]
     print(f"sense_lag_deg = {sense_lag:.3f}")
-    if sense_lag > 0:
+    if sense_lag >= 90:
+        # the lag row judges this case; the figure stays printed
+        print(f"# sense network lags {sense_lag:.1f} deg at the CMFB crossover: more than one pole")
+    elif sense_lag > 0:
         pole = measure.equivalent_pole_hz(crossovers[("cmfb", code)], sense_lag)
         print(f"sense_pole_mhz = {pole / 1e6:.4f}")
         print(f"sense_pole_ratio = {pole / crossovers[('cmfb', code)]:.3f}")
