@@ -12,9 +12,10 @@ all: check
 
 # ---------------------------------------------------------------- set-up
 deps:
-	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+	@$(PYTHON) -c "import pytest, numpy, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy klayout
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff not found"; exit 1; }
+	@command -v klayout >/dev/null || { echo "klayout not found"; exit 1; }
 
 # ---------------------------------------------------------------- main job
 # The oscillator at typical, 27 C, 1.2 V: trim search and frequency.
@@ -48,7 +49,7 @@ pdm: deps
 # ---------------------------------------------------------------- layout
 # The drawn OTA core, from the kit's PCells, to build/gds/pc_ota.gds.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout:
+layout: deps
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/pc_ota.py
 
 # ---------------------------------------------------------------- layout rules

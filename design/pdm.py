@@ -451,9 +451,14 @@ def switch_rows():
 def device_size(cell, name):
     """(w, l, ng) in metres of one device of ip/<cell>.spice."""
     text = (spice.ROOT / "ip" / f"{cell}.spice").read_text()
+    return size_in(text, name, f"ip/{cell}.spice")
+
+
+def size_in(text, name, where):
+    """(w, l, ng) in metres of the instance name in netlist text."""
     found = re.search(rf"^{name}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", text, re.M)
     if not found:
-        raise SystemExit(f"pdm: no device {name} with w, l and ng in ip/{cell}.spice")
+        raise SystemExit(f"pdm: no device {name} with w, l and ng in {where}")
     return float(found.group(1)) * 1e-6, float(found.group(2)) * 1e-6, int(found.group(3))
 
 
@@ -489,10 +494,15 @@ def switch_potentials():
         length = next(iter(halves.values()))[2]
         widths = {kind: f"{halves[kind][1] * 1e6:.1f}" if kind in halves else "-" for kind in "np"}
         shown = {kind: f"{overdrives[kind]:6.3f}" if kind in overdrives else f"{'-':>6}" for kind in "np"}
-        verdict = "met" if max(overdrives.values()) >= LEAST_SWITCH_OVERDRIVE else "short"
+        verdict = switch_verdict(overdrives)
         lines.append(f"  {row:<20} {node:<10} {level:5.3f} {length * 1e6:5.2f} {widths['n']:>5} {widths['p']:>6} "
                      f"{shown['n']} {shown['p']} {1e-3 / max(conductance, 1e-15):7.1f}  {verdict}")
     return lines
+
+
+def switch_verdict(overdrives):
+    """Met when either half has the least overdrive."""
+    return "met" if max(overdrives.values()) >= LEAST_SWITCH_OVERDRIVE else "short"
 
 
 # ---------------------------------------------------------------- corner bias
@@ -541,10 +551,15 @@ def corner_bias_deck():
 
 def corner_bias():
     """igm, iota and the pc_thr levels at the corner; pc_vi must be running."""
-    found = spice.values(spice.run(corner_bias_deck(), RUNS / "bias"))
+    return bias_values(spice.run(corner_bias_deck(), RUNS / "bias"), RUNS / "bias")
+
+
+def bias_values(output, where):
+    """The BIAS_VALUES of a bias run's output, with pc_vi checked for running."""
+    found = spice.values(output)
     missing = [name for name in BIAS_VALUES if name not in found]
     if missing:
-        raise SystemExit(f"pdm: no {', '.join(missing)} in the bias run ({RUNS / 'bias'})")
+        raise SystemExit(f"pdm: no {', '.join(missing)} in the bias run ({where})")
     if found["run"] < VDD / 2 or not 1e-6 < found["igm"] < 20e-6:
         raise SystemExit(f"pdm: pc_vi is not running at {PROCESS}, {TEMP:g} C, {VDD} V: "
                          f"igm {found['igm'] * 1e6:.2f} uA, run {found['run']:.3f} V")
@@ -567,11 +582,17 @@ def solve_gates(devices, folder):
     gates = {}
     for label, kind, length, width, count, current, vs, vd in devices:
         ids = np.array([max(abs(found[f"{label}_{k}"]["ids"]), 1e-18) for k in range(len(VGS_GRID))])
-        if not ids[0] < current < ids[-1] or np.any(np.diff(ids) <= 0):
-            raise SystemExit(f"pdm: {label} cannot carry {current * 1e6:.2f} uA for |Vgs| "
-                             f"{VGS_GRID[0]:.2f} to {VGS_GRID[-1]:.2f} V")
-        gates[label] = float(np.interp(math.log(current), np.log(ids), VGS_GRID))
+        gates[label] = gate_for(label, current, ids)
     return gates
+
+
+def gate_for(label, current, ids):
+    """|Vgs| on VGS_GRID at which the swept |Id| equals current, log-interpolated."""
+    # a nan in the sweep fails every comparison, so rising is tested as a pass, not a failure
+    if not ids[0] < current < ids[-1] or not np.all(np.diff(ids) > 0):
+        raise SystemExit(f"pdm: {label} cannot carry {current * 1e6:.2f} uA for |Vgs| "
+                         f"{VGS_GRID[0]:.2f} to {VGS_GRID[-1]:.2f} V")
+    return float(np.interp(math.log(current), np.log(ids), VGS_GRID))
 
 
 def as_built(role):
@@ -600,8 +621,7 @@ def check(bias):
         by_name = {role.name: role for role in all_roles}
         for role in all_roles:
             as_built(role)
-            if role.feed == "igm":
-                role.current *= scale
+        scale_budget(all_roles, scale)
         # roles that set a gate or a node; the mirrors follow from them
         cmi = VDD - vgs_of.get("cmfb_load", 0.5)
         devices = [gate_entry(by_name[name]) for name in
@@ -622,17 +642,13 @@ def check(bias):
         # potentials of the built bias network
         # iota is 0.3 V over three units, so its drop on a unit is 0.1 V at every
         # corner and the typical unit with the flat iota gives it exactly.
-        pbias_node = VDD - gates["pbias_diode"] - PBIAS_UNITS * UNIT_OHM * IOTA
-        FOLD = pbias_node + gates["p_cascode"]
-        SINK = gates["boost"]
-        TAIL = VCMI - gates["input"]
-        CMFB_TAIL = VCMO - gates["cmfb_pair"]
+        pbias_node, FOLD, SINK, TAIL, CMFB_TAIL = bias_network(gates)
     # final roles at the derived potentials
     all_roles = roles()
     for role in all_roles:
         as_built(role)
-        if role.feed == "igm":
-            role.current *= scale
+    scale_budget(all_roles, scale)
+    for role in all_roles:
         drain = drain_of(role, vgs_of[role.name])
         if drain is not None:
             role.drain = drain
@@ -645,6 +661,20 @@ def check(bias):
         role.result = found[role.name]
         role.vth = found[role.name]["vth"]
     return all_roles
+
+
+def scale_budget(all_roles, scale):
+    """The igm-fed roles follow igm; the iota-fed roles keep their budget."""
+    for role in all_roles:
+        if role.feed == "igm":
+            role.current *= scale
+
+
+def bias_network(gates):
+    """vbp_cascode, folding node, sink drain, tail and CMFB tail from the solved gates."""
+    pbias = VDD - gates["pbias_diode"] - PBIAS_UNITS * UNIT_OHM * IOTA
+    return (pbias, pbias + gates["p_cascode"], gates["boost"], VCMI - gates["input"],
+            VCMO - gates["cmfb_pair"])
 
 
 def write_check(all_roles, bias):
@@ -667,17 +697,29 @@ def corner():
     return PROCESS, TEMP, VDD
 
 
+def corner_folder():
+    return f"{PROCESS}_{TEMP:g}C_{VDD:g}V"
+
+
 def command_line():
     if corner() == BINDING:
         return "python3 design/pdm.py"
     return f"python3 design/pdm.py --process {PROCESS} --temp {TEMP:g} --vdd {VDD:g}"
 
 
+def finite(text):
+    # float() takes nan and inf, which would name a corner folder and reach ngspice
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"not a finite number: {text}")
+    return value
+
+
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description="potential distribution sizing of pc_ota")
     parser.add_argument("--process", choices=sorted(spice.CORNERS), default=BINDING[0])
-    parser.add_argument("--temp", type=float, default=BINDING[1], help="degrees C")
-    parser.add_argument("--vdd", type=float, default=BINDING[2], help="volts")
+    parser.add_argument("--temp", type=finite, default=BINDING[1], help="degrees C")
+    parser.add_argument("--vdd", type=finite, default=BINDING[2], help="volts")
     return parser.parse_args(argv)
 
 
@@ -690,8 +732,7 @@ def main(argv=None):
     PROCESS, TEMP, VDD = options.process, options.temp, options.vdd
     BANNER = f"# generated by {command_line()}: do not edit, rerun the script"
     if corner() != BINDING:
-        folder = f"{PROCESS}_{TEMP:g}C_{VDD:g}V"
-        TABLES, RUNS = TABLES / folder, RUNS / folder
+        TABLES, RUNS = TABLES / corner_folder(), RUNS / corner_folder()
     TABLES.mkdir(exist_ok=True)
     if corner() == BINDING:
         roles_cache[:] = roles()

@@ -170,3 +170,37 @@ What is left is t_over at slow and cold: +1.44% of the half period at -40 C, 1.0
 CMOS part of the decision path (t_d_cmos of bench delay). The revision's own targets for the
 split (t_rec 3 ns, the spreads of t_over and t_rec within 0.3%) are not met and stay pending with
 their figures; the drift and accuracy rows are met without them.
+
+## 10 Review of the second round
+
+The change of section 9 was reviewed before it went into ip/ (doc/design_review.rst, R16 to
+R19). What that changed in the design:
+
+- Failure (R16, found by reading): longer reversal switches, the first plan for the current
+  ratio, would have added about 0.4 pF to each output, more than the smaller CMFB bypass saves,
+  and t_rec would have grown. Fix: the switches keep L = 0.5 um; the replica in the ithr path
+  alone carries the ratio (attempt 5).
+- Failure (R17): the constant-gm cell's current moved 10% with supply. Fix: the cascodes of
+  attempt 5.
+- Failure (R19): widening the string's replica diode for a 50 mV lower vcmo would have starved the
+  NMOS cascode at ff, 125 C. Fix: 0.36 um, about 25 mV lower. Bench headroom at slow, two
+  mismatch samples (signoff sim, schematic): 70.7 and 76.1 mV against 32.5 mV least before.
+- The PDM check at 125 C, 1.08 V (`make pdm`, tables in design/pdm/tt_125C_1.08V and
+  ff_125C_1.08V, generated) leaves the folding source 21 mV (tt) and 9 mV (ff) and the NMOS sink
+  9 mV (ff) above Vdsat, against 50 mV. The igm currents rise 40 to 57% at 125 C while the
+  cascode bias and the boost amplifiers stay on the flat current. Not fixed: listed as
+  ota_hot_headroom in signoff/pending. The oscillator meets its rows at fast, whose points include
+  125 C, 1.08 V, and at the ff_hot_low crossing.
+
+## 11 'Timestep too small' at sf and fs
+
+In the first cut (commit 4e3627c), code 0 and code 64 at sf and at fs, 27 C, 1.2 V stopped with
+'timestep too small' under trapezoidal integration and passed with gear (four runs each, dev
+runs on a scratch copy of that ip/). ngspice gave no node ('cause unrecorded'). The sf run at code
+64 failed at 4.42094 us, just after release. A rerun of the same deck to 4.4209 us, saving every
+node, showed the fastest nodes at its last steps to be the comparator's output-mirror node x
+(85 V/us), its diode node y (67 V/us) and the hysteretic pair's a and b (30 and 13 V/us): the
+first regeneration of pc_cmp after release, on the quarter-current node x. The output stage now
+runs at the full diode current (section 9, attempt 6). In `make crossings` the supply bench at sf
+and fs ran with trapezoidal integration alone, but the startup bench's 2 us supply-ramp run at sf
+still needed the second try with gear; the node of that failure was not traced.
