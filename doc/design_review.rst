@@ -1,40 +1,196 @@
 ..
    ---------------------------------------------------------------------------
-   design_review.rst  second review of the plan: cases and their cover
+   design_review.rst  review findings of the plan and its revisions
    ---------------------------------------------------------------------------
 
-Second design review
-====================
+Design review
+=============
 
-The cases below came from a second reading of the plan against the specification. They were
-found by reading and arithmetic; each was then run as the shortest simulation that shows it. The
-first review's findings (R1 to R10) and their runs are in ``docs/review.md``.
+The plan and each later change of the architecture were read against the specification by
+reviewers who had no part in them. They worked cases by reading and arithmetic, and in the last
+round by short operating-point and ac runs of single blocks. Four rounds are recorded here: the
+plan (R1 to R10), a second reading of the plan (case S1), the half-period revision (R11 to R15),
+and the circuit change that followed it (R16 to R19). The findings of the first and third rounds
+are stated in full in the project's design review of the plan; this table keeps each failing case
+short.
 
-1. Release before the common-mode loops settle
-----------------------------------------------
+Results name their run. "CI" is the run of ``make check`` on a clean clone recorded in the README
+(section 2), "dev" a single bench run with ``signoff sim signoff/pintail.toml BENCH --corner X``,
+and "crossings" the run of ``make crossings`` in doc/design-notes.md, section 12. Oscillator
+figures are from the oscillator with pc_ota extracted from its layout and the other blocks as
+schematics, unless they say otherwise.
 
-The table gives the case, its severity, the fix and the run that covers it.
+1 Findings and their runs
+-------------------------
+
+The table gives each finding, its severity, the fix, the test or run that covers it, and the
+result.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 30 26
+   :widths: 5 25 8 22 20 20
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix
      - Test or run
-   * - With en low nothing defined the summing nodes and outputs. From outp and outn at vdd and
-       sp and sn at vss, the CMFB drives the outputs down and the caps push sp and sn below vss;
-       only the 5 uA source lifts them back, estimated at 2.9 us. A release on reference current alone
-       (at about 70% after 1 us) would start the oscillator with the OTA input pair and the
-       servo's sink off, and the first half periods would be tens of ns.
-     - High: garbage clk edges after every enable, which the first-edge row alone does not see.
-     - run is released by a timer in pc_vi that starts only once the reference current is above
-       about 70%, and holds for about 3 us more (run 4.07 us after en at tt, 5.04 us at slow,
-       3.36 us at fast, CI run). With en
-       low, pc_ota now pulls its inputs and outputs to vss, so start-up begins from one state.
-     - Bench startup, run "rails": the operating point is found with outp and outn held at vdd
-       and sp and sn at vss, then en rises. Rows startup_rails (first edge within 10 us),
-       startup_runts (no clk phase under 40% of a half period) and startup_early_edges (no edge
-       before run) of signoff/pintail.toml. CI run: first edge from rail states 4.13, 5.04 and
-       3.39 us after en at tt, slow and fast, no runt pulse and no early edge; met.
+     - Result
+   * - R1
+     - Each OTA output carried the full capacitor current, so the summing-node differential
+       flipped by about 2I/gm at every reversal: drift of +7% and -9% at the temperature ends.
+     - High
+     - Switched copies of the currents at the OTA outputs (asrc, asnk in pc_rev).
+     - Bench drift prints step_mv (row reversal_step, 1 mV); bench tail moves the OTA tail by
+       0.8 and 1.2 times (row tail_sensitivity, 0.1%).
+     - CI: step_mv 0.77 mV (tt), 1.90 mV (slow), 0.29 mV (fast), against 1.86, 3.42 and 0.99 mV in the first cut. Tail: 0.93% (1.33% in the first cut) at tt. Both missed, pending.
+   * - R2
+     - The loop delay counts four times a period, and a weak comparator on a flat tail gives
+       t_d of 4 to 12 ns, drifting 0.5 to 1.4% of f.
+     - High
+     - 4 t_d in the equation; a low-capacitance preamplifier; the comparator on the
+       constant-gm current.
+     - Bench delay: the decision path fed 0.64 and 1.16 mV/ns ramps through the outp impedance
+       at -40, 27 and 125 C (rows decision_delay, 2 ns, decision_delay_spread, 0.2 ns).
+     - CI: t_d 4.87 ns (tt), 5.63 ns (slow), 4.62 ns (fast); spread 1.02, 1.23 and 0.94 ns. Missed, pending.
+   * - R3
+     - The composite resistor was budgeted at typical only; rsil with rhigh drifts 2% or more
+       at the res corners.
+     - High
+     - rppd with rhigh; the share set over res typ, wcs and bcs.
+     - ``make resistors`` (design/resistor_share.py); the drift row at every corner.
+     - Share 0.93 gave the flattest unit (0.552% worst). The share is now 0.955, tilted to
+       about +60 ppm/K to cancel the rise of f with temperature (design notes, section 9);
+       drift row met at every corner, CI: 1.07% (tt), 1.36% (slow), 0.82% (fast).
+   * - R4
+     - The CMFB sense node's pole near 2 MHz left at most 31 deg of margin.
+     - High
+     - Bypass each sense resistor with cap_cmim (now 60 fF, design notes section 9).
+     - Bench stab prints the sense-network lag at the CMFB crossover (row sense_lag,
+       18.43 deg); the planted fault cmfb_bypass (bypass drawn 1.2 um square) must fail
+       pm_cmfb.
+     - CI: lag -5.5 deg (tt, a lead), 7.5 deg (slow), -5.4 deg (fast), pm_cmfb 79.9 to 96.2 deg; the fault is caught, pm_cmfb -4.36 deg at fast
+       (23.3 deg at tt in a dev run of the patched copy).
+   * - R5
+     - Release came while the bias was ramping, run drove nothing, and en falling could cut a
+       high phase short.
+     - High
+     - run, from a timer after the reference current is up, releases pc_rev and pc_latch; clk
+       stops only after a high phase.
+     - Bench startup: en rising, rail states, a 2 us supply ramp, en low pulses (rows
+       startup_early_edges, startup_runts, both 0).
+     - CI: 0 edges before run and 0 runt pulses at every corner; first edge 4.03, 4.87 and 3.35 us after en, 3.34, 4.39 and 2.40 us after the 2 us ramp. The 1 ms ramp is not run (pending, startup_ramp_1ms).
+   * - R6
+     - The stability bench could not open the loops that close inside one cell, and a frozen
+       reversal railed the operating point.
+     - Medium
+     - Break points as ports joined in pc_top; reversal frozen make-before-break.
+     - Bench stab: double injection at the break ports, codes 0 and 127, and sat_violations at
+       the operating point (row saturation, 0).
+     - CI: integrator 88.0 to 88.3 deg, CMFB 79.9 to 96.2, servo 91.3 to 97.6, V-to-I 67.2 to 71.1; saturation 0 at every corner.
+   * - R7
+     - signoff renumbers extracted devices, so margins by schematic name cannot be read on the
+       extracted core.
+     - Medium
+     - Bench headroom maps transistors by their terminal nets.
+     - tests/test_netlist.py; bench headroom on the extracted core.
+     - Tests pass in CI. CI, slow, 40 samples on the extracted core: least margin 40.8 mV least, 2 of 40 samples under 50 mV at xm_pcas_p (32.5 mV and 9 samples in the first cut); missed, pending.
+   * - R8
+     - Minimum-length switches at mid-rail are off at ss, -40 C, 1.08 V; the tap mux settles
+       slowly.
+     - Medium
+     - A potentials row per switch; R_on*C of the trim bits at 0.2 ns or less.
+     - Bench headroom prints vth_settle_ns, R_on of every switch and R_on*C of each bit;
+       design/pdm/potentials.txt.
+     - CI, slow: vth settles in 11.1 to 12.5 ns (target 5 ns, pending as vth_settle); R_on*C of the trim
+       bits 0.154 to 0.188 ns (target 0.2 ns, met). Switch overdrive pending (switch_overdrive).
+   * - R9
+     - The trim search never measures code 0, wraps past 127 and may keep the wrong code.
+     - High
+     - Stored counts, code 0 measured, 127 an end case, a saturating counter.
+     - search_tb, with the model.
+     - Not built (pending: search).
+   * - R10
+     - CI time was not shown to fit 30 minutes.
+     - Low
+     - Runs from power-up counted by edges; faults on short benches.
+     - Per-bench spans in the README.
+     - CI: 33.9 minutes for the whole of .ci/run (README, section 2), over the 30 minutes aimed at.
+   * - S1
+     - With en low nothing defined the summing nodes and outputs; a release on reference
+       current alone would start the oscillator with the loops unsettled.
+     - High
+     - run waits for a timer of about 3 us after the current is up; pc_ota pulls its inputs and
+       outputs to vss while en is low.
+     - Bench startup, run "rails" (rows startup_rails, startup_runts, startup_early_edges).
+     - CI: first edge from rail states 4.03, 4.87 and 3.35 us after en at tt, slow and fast; no runt pulse and no early edge.
+   * - R11
+     - A faster comparator fires twice on the kick at a tap change (tt at 1.32 V and 125 C).
+     - High
+     - A blanking window in pc_latch, only if a second decision appears.
+     - Bench drift counts decisions per period at every point (row second_decisions, 0); bench
+       delay counts q edges per ramp leg at 1.08, 1.2 and 1.32 V (row second_decisions_path, 0).
+     - CI: 0 extra decisions at every corner in both benches; crossings: 0 at five crossings
+       (fs not measured). No blanking window was needed.
+   * - R12
+     - The supply part of t_over sits in the CMOS part of the decision path.
+     - High
+     - t_d budgeted as an analog and a CMOS part; the CMOS part held to a few strong gates.
+     - Bench delay prints t_d_analog_ns and t_d_cmos_ns at 1.08, 1.2 and 1.32 V and -40, 27,
+       125 C (row decision_delay_cmos, 0.5 ns).
+     - CI: CMOS part 1.23 ns (tt), 1.65 ns (slow), 0.89 ns (fast), analog part 4.11, 4.28 and 4.01 ns. Missed, pending.
+   * - R13
+     - The split's allowances did not sum below the limit.
+     - High
+     - Budget by the signed sum at each of the 9 points.
+     - Bench drift prints the split at every point (rows integrator_lag_spread and
+       overshoot_spread, 0.3%).
+     - CI: the split at the worst points is in the design notes, section 9; drift met at every
+       corner. Both spread rows missed, pending.
+   * - R14
+     - The ramp copy crosses a reversal gate and keeps less Vds than the threshold copy.
+     - High
+     - A replica of the conducting reversal switch in the ithr path (pc_thr).
+     - Bench drift prints dV and S apart at every point.
+     - Dev runs at tt, 27 C: the change of dV/S from 1.08 to 1.32 V fell from 0.22 to 0.13 ns
+       with the replica. The dV/S change over the nine points (0.51 to 0.62%) now holds the
+       composite's deliberate tilt, so it cannot show the current ratio alone.
+   * - R15
+     - The cascode-bias branch on the constant-gm current would leave the folding source short
+       at cold.
+     - High
+     - The cascode branch stays on the flat iota (its own diode, vbf, in pc_ota).
+     - Bench headroom at slow, 40 samples (row headroom_vds); ``make pdm`` at ss, -40 C and at
+       tt and ff, 125 C, 1.08 V.
+     - CI: 40.8 mV least, 2 of 40 samples under 50 mV at xm_pcas_p (32.5 mV and 9 samples in the first cut); missed, pending. PDM at 125 C, 1.08 V: folding source 21 mV (tt) and 9 mV (ff), NMOS sink
+       9 mV (ff) above Vdsat, under 50 mV; pending as ota_hot_headroom.
+   * - R16
+     - Longer reversal switches (L = 2 um, about 8 um wide for 25 mV) put 435 to 490 fF on each
+       output, against 20 to 36 fF today, more than the smaller bypass saves: t_rec of 9 to
+       10 ns.
+     - High
+     - Keep L = 0.5 um; carry the ratio by the replica alone.
+     - Bench drift's t_rec at every point.
+     - CI: t_rec 5.05 ns (tt), 5.58 ns (slow), 4.45 ns (fast) at the trim point (row integrator_lag, 3 ns, pending).
+   * - R17
+     - The constant-gm cell's current moved 9.3% from 1.08 to 1.32 V at tt, 27 C (xnc2's drain
+       follows vdd): about 0.31% of the half period at tt, 125 C, 1.08 V.
+     - Medium
+     - Cascodes on the cell's NMOS side.
+     - A dc op of pc_vi at 1.08, 1.2 and 1.32 V at seven corner and temperature points.
+     - Dev: 10 to 12% peak to peak before, 1.8 to 2.9% after (the rest is the output mirrors'
+       own Vds).
+   * - R18
+     - Dropping one inverter from each comparator output swaps cp and cn, and the loop sense
+       reverses.
+     - Medium
+     - Keep the parity: no inverter was removed; the output stage runs at full current.
+     - Every oscillator bench (a swapped parity gives no oscillation).
+     - CI: every corner oscillates with 0 extra decisions.
+   * - R19
+     - A 50 mV lower vcmo (replica diode 0.45 um) takes the NMOS cascode margin at ff, 125 C,
+       1.08 V from 95 to 30 mV.
+     - Low
+     - About 25 mV lower: replica diode 0.36 um.
+     - Bench headroom at slow, 40 samples; ``make pdm`` at 125 C.
+     - CI: 40.8 mV least, 2 of 40 samples under 50 mV at xm_pcas_p (32.5 mV and 9 samples in the first cut); missed, pending. PDM at ff, 125 C: NMOS cascode 85 mV.

@@ -109,7 +109,8 @@ the folding node sits at 0.86 V, not 0.91 V, so that the PMOS folding source kee
 input pair's Vgs is 0.39 V, not 0.50 V (L = 0.5 um near weak inversion), which lifts the tail
 node from 0.20 to 0.31 V. In the whole oscillator at slow the outputs sit at 0.575 to 0.708 V
 and vcmo at 0.649 V, since vcmo follows the replica diode; this is what leaves the PMOS cascode
-short of 50 mV in 9 of 40 mismatch samples (row headroom_vds, pending).
+short of 50 mV in 9 of 40 mismatch samples (row headroom_vds, pending). Since then the replica
+diode moved vcmo about 25 mV lower (section 10).
 
 - Failure: the rule of one switch half with 150 mV of overdrive, body effect included, is not
   met by the tap selector (both taps), the output-side reversal switches, the output reset short
@@ -166,6 +167,9 @@ the trim point in % of the half period (+ is slower), beside the change of f.
   slewed x slowly into the first inverter, 0.63 ns of it. With the output stage at full current
   and the path's gates doubled, drift is met at all three corners on the schematic.
 
+In the CI run of the README (section 2), with pc_ota extracted from its layout, the drift is
+1.07% (tt), 1.36% (slow) and 0.82% (fast), and the accuracy 0.84%, 1.60% and 0.93%.
+
 What is left is t_over at slow and cold: +1.44% of the half period at -40 C, 1.08 V, from the
 CMOS part of the decision path (t_d_cmos of bench delay). The revision's own targets for the
 split (t_rec 3 ns, the spreads of t_over and t_rec within 0.3%) are not met and stay pending with
@@ -185,12 +189,21 @@ R19). What that changed in the design:
 - Failure (R19): widening the string's replica diode for a 50 mV lower vcmo would have starved the
   NMOS cascode at ff, 125 C. Fix: 0.36 um, about 25 mV lower. Bench headroom at slow, two
   mismatch samples (signoff sim, schematic): 70.7 and 76.1 mV against 32.5 mV least before.
+  In the CI run's 40 samples, with the core extracted, the least is 40.8 mV (samples 6 and 35
+  under 50 mV, both xm_pcas_p at outp's high extreme). In sample 6 outp's swing sits about 30 mV
+  above the output common mode, and in sample 19 the NMOS cascode at the other extreme keeps only
+  55 mV, so moving vcmo does not clear both. Not fixed: headroom_vds stays pending.
 - The PDM check at 125 C, 1.08 V (`make pdm`, tables in design/pdm/tt_125C_1.08V and
   ff_125C_1.08V, generated) leaves the folding source 21 mV (tt) and 9 mV (ff) and the NMOS sink
   9 mV (ff) above Vdsat, against 50 mV. The igm currents rise 40 to 57% at 125 C while the
   cascode bias and the boost amplifiers stay on the flat current. Not fixed: listed as
   ota_hot_headroom in signoff/pending. The oscillator meets its rows at fast, whose points include
-  125 C, 1.08 V, and at the ff_hot_low crossing.
+  125 C, 1.08 V, and at the ff_hot_low crossing. Bench headroom at ff_hot_low with two mismatch
+  samples (signoff sim on signoff/crossings/crossings.toml, core extracted) gives a least margin of
+  20.9 to 22.2 mV, at the new diode xm_fbias, and a gain of 47.1 dB; the headroom rows are set at
+  slow only. A diode is saturated whatever that figure says (the bench counts diodes, and PSP's
+  Vdsat of a weakly inverted diode can pass its Vgs), so the figure that matters there is the
+  PDM check above.
 
 ## 11 'Timestep too small' at sf and fs
 
@@ -204,3 +217,31 @@ first regeneration of pc_cmp after release, on the quarter-current node x. The o
 runs at the full diode current (section 9, attempt 6). In `make crossings` the supply bench at sf
 and fs ran with trapezoidal integration alone, but the startup bench's 2 us supply-ramp run at sf
 still needed the second try with gear; the node of that failure was not traced.
+
+## 12 Corner crossings
+
+`make crossings` runs the shortest bench of each block (stab for pc_vi, pc_sink and pc_ota's
+loops, delay for pc_thr, pc_cmp, pc_latch and pc_rev, supply for one whole-oscillator transient,
+and startup) at six crossings of signoff/crossings/crossings.toml: ss, -40 C, 1.08 V on typical
+passives (ss_cold); ff, 125 C, 1.08 V, bcs (ff_hot_low); ss, -40 C, 1.08 V, bcs (ss_bcs); ff,
+125 C, 1.32 V, wcs (ff_wcs); sf and fs at 27 C, 1.2 V. It ran once, on the circuit of commit
+a6be845, pc_ota extracted from its layout, with no mismatch (so the headroom bench ran only its
+1.0 V stretch point). The table gives the figures.
+
+| crossing | pm int / cmfb / servo / vi (deg) | first edge (us) | idd (uA) | t_d, analog + CMOS (ns) |
+|---|---|---|---|---|
+| ss_cold | 88.4 / 99.0 / 100.5 / 67.3 | 4.04 | 157.1 | 5.37, 4.04 + 1.65 |
+| ff_hot_low | 88.6 / 85.8 / 91.7 / 72.5 | 2.85 | 304.4 | 4.59, 4.01 + 0.89 |
+| ss_bcs | 88.5 / 81.3 / 96.9 / 67.4 | 3.28 | 177.3 | 5.10, 3.78 + 1.65 |
+| ff_wcs | 87.7 / 79.6 / 91.8 / 70.3 | 5.01 | 255.9 | 5.07, 4.45 + 0.89 |
+| sf | 88.0 / 79.7 / 93.9 / 68.1 | 3.99 | 204.9 | 4.98, 4.06 + 1.21 |
+| fs | 88.1 / 80.0 / 94.2 / 68.4 | 4.02 | 206.6 | no figure |
+
+Every loop, start-up and the oscillator itself work at every crossing; no block stopped working.
+The largest of t_d's analog and CMOS parts are each taken over the points, so they do not add up
+to t_d. Rows that miss there are the decision-delay rows already pending at the three corners.
+The supply current of 304 uA at ff_hot_low is over 300 uA, but the limit holds at typical only.
+
+- Failure: at fs the decision-path bench found no operating point for its ac step ('timestep too
+  small', node en). Not fixed: listed as crossing_fs_delay in signoff/pending. The oscillator runs
+  at fs (bench supply, bench startup).
