@@ -23,7 +23,6 @@ TRIM_VDD = 1.2
 TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 WORKERS = 2
-SETTLED = (oscillator.PERIODS + 1) * 300e-9   # the span reversal_figures reads, s
 
 
 def measure_points(corner, points):
@@ -46,7 +45,7 @@ def split_point(waves, vdd):
     """Decisions in each period from the first clk edge on, and the split
     of the settled part, or None when a period holds a second decision."""
     times, clk, outp, q, vth = waves[:5]
-    settle = times[-1] - SETTLED
+    settle = times[-1] - oscillator.SETTLED
     started = measure.crossings(times, clk, vdd / 2, "rise")
     if not started:
         raise measure.MeasureError("clk never rises")

@@ -26,6 +26,7 @@ EN_RISE = 200e-9      # en rises here, 2 ns edge
 GUARD_US = 30.0       # a run that has not counted its edges by then has failed
 EDGES = 8             # clk rising edges before a run stops; the first periods settle
 PERIODS = 3           # full clk periods averaged per frequency, the last ones
+SETTLED = (PERIODS + 1) * 300e-9   # span at the run's end read for reversal figures, s
 STEP_NS = 0.5         # print step
 MAX_STEP_NS = 2.0     # largest time step; trtol=1 in the options keeps edges exact
 RETRY_STEP_NS = 1.5   # largest time step of a run tried again
@@ -206,7 +207,7 @@ def frequency(waves, vdd):
 def reversal_figures(waves, vdd):
     """Outp step at each reversal (mV) and decision delays (ns) after start-up."""
     times, _, outp, q, vth = waves[:5]
-    settle = times[-1] - (PERIODS + 1) * 300e-9
+    settle = times[-1] - SETTLED
     falls = [t for t in measure.crossings(times, q, vdd / 2, "fall") if t > settle]
     rises = [t for t in measure.crossings(times, q, vdd / 2, "rise") if t > settle]
     steps = measure.reversal_steps(times, outp, sorted(falls + rises), gap=4e-9, span=20e-9)
