@@ -30,7 +30,7 @@ import oscillator
 CODE = 64
 WINDOW = 2e-6
 RELEASE_GUARD = 0.3e-6
-SWEEP_MV = 10.0
+SWEEP_MV = 30.0          # the OTA's own offset passes 10 mV in some mismatch samples
 SWEEP_STEP_UV = 10.0
 LEAST_CURRENT = 50e-9
 SETTLE_TOLERANCE = 1e-3

@@ -75,12 +75,12 @@ def code_sources(code):
 
 
 def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=None,
-         outputs=OUTPUTS, initial=None):
+         outputs=OUTPUTS, initial=None, edges=None, max_step_ns=None):
     """The oscillator deck, outputs written to clk.txt.  By default every node
     starts at 0 V (uic), the supply ramps up in POWER_UP with en low, en rises
-    at EN_RISE, and the run stops at the EDGES-th clk rising edge; with
-    stop_us it runs to that time instead.  supply and enable take PWL pairs
-    (time s, volts).  initial maps nets to volts held while an operating
+    at EN_RISE, and the run stops at the EDGES-th clk rising edge (or the
+    edges-th, at a largest step of max_step_ns); with stop_us it runs to that
+    time instead.  supply and enable take PWL pairs (time s, volts).  initial maps nets to volts held while an operating
     point is found (.ic), in place of the start from 0 V."""
     vdd = corner.vdd if vdd is None else vdd
     counted = stop_us is None
@@ -106,14 +106,14 @@ def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=No
     lines += [f"xload clk 0 cap_cmim w={CLOCK_LOAD_UM}u l={CLOCK_LOAD_UM}u",
               "xtop vdd 0 en vref t0 t1 t2 t3 t4 t5 t6 clk pc_top"]
     if counted:
-        lines += edge_counter()
+        lines += edge_counter(edges)
     if initial:
         lines.append(".ic " + " ".join(f"v({net})={volts:.4g}" for net, volts in initial.items()))
     saved = vectors + "".join(f" v({name})" for name in ("clk", "xtop.run") if name not in outputs)
     if counted:
         saved += " v(edges_done)"
     lines += [f".save {saved} i(vsup)",
-              f".tran {STEP_NS}n {stop_us}u 0 {MAX_STEP_NS}n" + ("" if initial else " uic"),
+              f".tran {STEP_NS}n {stop_us}u 0 {max_step_ns or MAX_STEP_NS}n" + ("" if initial else " uic"),
               ".control"] + counting + [
               f"wrdata clk.txt {vectors}",
               ".endc",
@@ -129,16 +129,17 @@ def other_method(text):
     raise measure.MeasureError("the deck names no integration method")
 
 
-def edge_counter():
+def edge_counter(edges=None):
     """XSPICE ripple counter on clk, held reset while en is low, that raises
-    edges_done at the EDGES-th rising edge.  It decides only when the run
+    edges_done at the EDGES-th (or edges-th) rising edge.  It decides only when the run
     stops, with one ngspice stop and no resume (a resume after a stop near a fast edge can fail with
     'timestep too small'); it drives nothing of the macro, and its bridge
     input draws no current from clk."""
     # bit k of a ripple counter first rises at count 2**k
-    stages = EDGES.bit_length()
-    if 1 << (stages - 1) != EDGES:
-        raise measure.MeasureError(f"edge count {EDGES} is not a power of two")
+    edges = EDGES if edges is None else edges
+    stages = edges.bit_length()
+    if edges < 1 or 1 << (stages - 1) != edges:
+        raise measure.MeasureError(f"edge count {edges} is not a power of two")
     lines = ["* run length: count clk rising edges",
              "aclk [clk] [clk_d] clk_bridge",
              ".model clk_bridge adc_bridge(in_low=0.45 in_high=0.55)",
@@ -193,10 +194,12 @@ def run_point(corner, code, temp=None, vdd=None, label=None, **options):
 
 def smaller_step(text):
     """The deck with its largest time step cut to RETRY_STEP_NS."""
-    old = f" 0 {MAX_STEP_NS}n"
-    if text.count(old) != 1:
+    pattern = r"^(\.tran \S+ \S+ 0 )([0-9.]+)n"
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
         raise measure.MeasureError("the deck's .tran line has no largest step to change")
-    return text.replace(old, f" 0 {RETRY_STEP_NS}n")
+    step = min(float(found[0][1]), RETRY_STEP_NS)
+    return re.sub(pattern, rf"\g<1>{step:g}n", text, flags=re.M)
 
 
 def frequency(waves, vdd):

@@ -10,10 +10,11 @@ overdrive of the role, and W is picked from an ngspice sweep of Id against W
 at those terminal voltages so that the device carries its budgeted current.
 
 At any other corner the widths are those built in ip/pc_ota.spice.  The
-igm-fed roles carry their budget scaled by the constant-gm current that pc_vi
-gives at that corner, the iota-fed roles keep theirs, each gate is solved for
-its current, and the potentials follow from the bias network and from the
-levels of pc_thr at that corner.
+igm-fed and iota-fed roles carry their budget scaled by the currents that
+pc_vi gives at that corner, each gate is solved for its current, and the
+potentials follow from the bias network and from the levels of pc_thr at that
+corner.  The bias fingers are simulated at their own drains, so the diodes
+they feed carry what the fingers carry, not the port currents.
 
 Writes, beside this script (for another corner, under pdm/<corner>/):
   pdm/pc_ota.txt      one row a device role
@@ -60,6 +61,7 @@ FOLD = 0.86              # PMOS folding source keeps 0.22 V, the cascode 0.21 V
 SINK = 0.24              # NMOS sink keeps 0.24 V, the cascode 0.31 V
 TAIL = 0.31              # input pair source; Vgs 0.39 V
 CMFB_TAIL = 0.22         # CMFB pair source; Vgs 0.38 V
+CM_LO = FOLD             # CMFB load drain, under a cascode at the PMOS cascode's density
 
 
 class Role:
@@ -67,7 +69,7 @@ class Role:
 
     def __init__(self, name, kind, length, current, source, drain, gate=None,
                  overdrive=OVERDRIVE, diode=False, about="", unit=None, count=1,
-                 device=None, feed="igm"):
+                 device=None, feed="igm", built=False):
         self.name = name
         self.kind = kind
         self.length = length
@@ -81,7 +83,8 @@ class Role:
         self.unit = unit      # role whose finger this role repeats
         self.count = count    # fingers, for the reference role and its copies
         self.device = device  # instance in ip/pc_ota.spice
-        self.feed = feed      # bias port whose current the role's budget follows
+        self.feed = feed      # igm, iota, or fingers: the current of the bias fingers it carries
+        self.built = built    # width taken from ip/pc_ota.spice in the sizing too
         self.vth = None
         self.width = None
         self.fingers = 1
@@ -96,13 +99,17 @@ class Role:
         return "sg13_lv_nmos" if self.kind == "n" else "sg13_lv_pmos"
 
 
-def roles():
+def roles(cascoded=None):
     """Every device role of pc_ota at its assigned potentials.
 
     Mirrors repeat one finger of their reference role (unit), so that the
-    narrow-width shift of the threshold is the same in every copy.
+    narrow-width shift of the threshold is the same in every copy.  cascoded
+    tells whether the CMFB loads sit under cascodes; None reads it from
+    ip/pc_ota.spice.
     """
-    return [
+    if cascoded is None:
+        cascoded = cmfb_cascoded()
+    all_roles = [
         # output branch, from the output inward
         Role("fold_source", "p", 0.5, 30e-6, VDD, FOLD, unit="cmfb_load", count=6,
              device="xm_fold_p", about="PMOS folding source, gate cmi"),
@@ -112,27 +119,70 @@ def roles():
              about="NMOS cascode, at the low extreme"),
         Role("n_sink", "n", 1.0, 20e-6, 0.0, SINK, unit="bias_diode", count=4,
              device="xm_sink_p", about="NMOS current sink, gate vbn"),
+        Role("boost", "n", 1.0, IOTA, 0.0, None, device="xm_boost_p", feed="fingers", built=True,
+             about="gain boost, gate at the sink drain"),
+        Role("boost_load", "p", 0.5, IOTA, VDD, None, device="xm_bload_p", feed="iota",
+             built=True, about="gain-boost load, gate vbp_diode"),
         # input pair and tail
         Role("input", "n", 0.5, 10e-6, TAIL, FOLD, gate=VCMI, device="xm_in_p",
              about="NMOS input pair, Vgs from vcmi"),
         Role("tail", "n", 1.0, 20e-6, 0.0, TAIL, unit="bias_diode", count=4,
              device="xm_tail", about="input tail, gate vbn"),
         # common-mode feedback
-        Role("cmfb_load", "p", 0.5, 15e-6, VDD, None, diode=True, count=3,
-             device="xm_cm_load", about="CMFB diode, gate cmo, half the folding source"),
+        Role("cmfb_load", "p", 0.5, 15e-6, VDD, CM_LO if cascoded else None, count=3,
+             diode=not cascoded, device="xm_cm_load",
+             about="CMFB load, gate cmo, half the folding source"),
+        Role("cmfb_cascode", "p", 0.5, 15e-6, CM_LO, None, unit="p_cascode", count=3,
+             device="xm_cm_lcas", about="CMFB load cascode, gate vbp_cascode"),
         Role("cmfb_pair", "n", 1.0, 15e-6, CMFB_TAIL, None, gate=VCMO, device="xm_cm_ref",
              about="CMFB pair, gates vcmo and the sense node"),
         Role("cmfb_tail", "n", 1.0, 30e-6, 0.0, CMFB_TAIL, unit="bias_diode", count=6,
              device="xm_cm_tail", about="CMFB tail, gate vbn"),
-        # bias: vbn from igm, the PMOS cascode branch from iota
+        # bias: vbn from igm, vbf from iota; the boost loads and the PMOS cascode string
         Role("bias_diode", "n", 1.0, IGM, 0.0, None, diode=True, count=1,
              device="xm_bias", about="igm diode, sets vbn"),
+        Role("flat_diode", "n", 1.0, IOTA, 0.0, None, diode=True, unit="bias_diode", count=1,
+             device="xm_fbias", feed="iota", about="iota diode, sets vbf"),
+        Role("pbias_ref", "n", 1.0, IOTA, 0.0, None, unit="bias_diode", count=1,
+             device="xm_pbias_ref", feed="iota", about="flat finger under the boost-load diode"),
+        Role("pbias_diode", "p", 0.5, IOTA, VDD, None, diode=True, device="xm_pbias_diode",
+             feed="fingers", built=True, about="PMOS diode, sets vbp_diode"),
+        Role("string_diode", "p", 0.5, IOTA + IGM, VDD, None, diode=True,
+             device="xm_pbias_sdiode", feed="fingers", built=True,
+             about="PMOS diode at the top of the cascode string"),
+        Role("pbias_gm", "n", 1.0, IGM, 0.0, None, unit="bias_diode", count=1,
+             device="xm_pbias_gm", about="constant-gm finger at pbias_t, gate vbn"),
         Role("pbias_sink", "n", 1.0, IOTA, 0.0, None, unit="bias_diode", count=1,
-             device="xm_pbias_sink", feed="iota", about="sink for the PMOS cascode bias, gate vbf"),
-        Role("pbias_diode", "p", 0.5, IOTA, VDD, None, diode=True, unit="cmfb_load", count=1,
-             device="xm_pbias_diode", feed="iota",
-             about="PMOS diode, replica of one folding-source finger"),
+             device="xm_pbias_sink", feed="iota", about="flat finger at vbp_cascode, gate vbf"),
     ]
+    return [role for role in all_roles if cascoded or role.name != "cmfb_cascode"]
+
+
+def cmfb_cascoded(text=None):
+    """Whether ip/pc_ota.spice (or text) puts a cascode under the CMFB load."""
+    if text is None:
+        text = (spice.ROOT / "ip" / "pc_ota.spice").read_text()
+    return re.search(r"^xm_cm_lcas\s", text, re.M) is not None
+
+
+# roles that take the gate of another role
+SIZING_GATES = {
+    "n_sink": "bias_diode", "tail": "bias_diode", "cmfb_tail": "bias_diode",
+    "pbias_gm": "bias_diode", "flat_diode": "bias_diode", "pbias_ref": "bias_diode",
+    "pbias_sink": "bias_diode", "fold_source": "cmfb_load", "cmfb_cascode": "p_cascode",
+    "boost_load": "pbias_diode",
+}
+CHECK_GATES = {
+    "n_sink": "bias_diode", "tail": "bias_diode", "cmfb_tail": "bias_diode",
+    "pbias_gm": "bias_diode", "pbias_ref": "flat_diode", "pbias_sink": "flat_diode",
+    "fold_source": "cmfb_load", "boost_load": "pbias_diode",
+}
+
+# roles whose drain is a node of the bias network
+DRAIN_NODES = {
+    "cmfb_pair": "cmo", "cmfb_cascode": "cmo", "pbias_ref": "vbp_diode",
+    "pbias_gm": "pbias_t", "pbias_sink": "vbp_cascode", "boost": "ncg", "boost_load": "ncg",
+}
 
 
 # ---------------------------------------------------------------- simulation
@@ -195,22 +245,28 @@ def terminals(role, vgs, vds=None):
     return vd, vg, vs
 
 
-def drain_of(role, vgs):
-    """Drain potential of roles whose drain follows another device."""
-    if role.name == "cmfb_pair":
-        return VDD - vgs_of["cmfb_load"]
-    if role.name == "pbias_sink":
-        return pbias_node
-    return None
+def share_gates(shared):
+    """Give each role in shared the |Vgs| of the role whose gate it takes."""
+    for name, source in shared.items():
+        vgs_of[name] = vgs_of[source]
+
+
+def place(all_roles):
+    """Drains of the roles that sit on a node of the bias network."""
+    for role in all_roles:
+        if role.name in DRAIN_NODES:
+            role.drain = nodes[DRAIN_NODES[role.name]]
 
 
 vgs_of = {}
-pbias_node = 0.45
+finger_found = {}
+nodes = {"cmo": 0.58, "vbp_diode": 0.58, "vbp_string": 0.58, "pbias_t": 0.50,
+         "vbp_cascode": 0.33, "ncg": 0.55}
 
 
 def size(all_roles):
     """Threshold at the role's voltages, then W for its current."""
-    global pbias_node
+    by_name = {role.name: role for role in all_roles}
     # pass 1: threshold at a trial gate voltage
     trial = []
     for role in all_roles:
@@ -228,30 +284,27 @@ def size(all_roles):
             vgs_of[role.name] = role.vth + role.overdrive
         else:
             vgs_of[role.name] = abs(role.gate - role.source)
-    # shared gates: the vbn roles take the diode's gate, the cmi roles the CMFB diode's
-    for name in ("n_sink", "tail", "cmfb_tail", "pbias_sink"):
-        vgs_of[name] = vgs_of["bias_diode"]
-    vgs_of["fold_source"] = vgs_of["cmfb_load"]
-    vgs_of["pbias_diode"] = vgs_of["cmfb_load"]
-    pbias_node = VDD - vgs_of["pbias_diode"] - pbias_drop()
+    share_gates(SIZING_GATES)
+
+    nodes.update(assigned_nodes())
+    place(all_roles)
+
     # pass 2: Id against W at the assigned terminal voltages
+    sized = [role for role in all_roles if role.unit is None and not role.built]
     grid = []
-    for role in all_roles:
-        drain = drain_of(role, vgs_of[role.name])
-        if drain is not None:
-            role.drain = drain
+    for role in sized:
         vd, vg, vs = terminals(role, vgs_of[role.name])
         for k, width in enumerate(W_GRID):
             grid.append((f"{role.name}_{k}", role.kind, role.length * 1e-6, width, vd, vg, vs))
     found = simulate(grid, "sweep", "Id against W")
     coarse = {}
-    for role in all_roles:
+    for role in sized:
         ids = np.array([abs(found[f"{role.name}_{k}"]["ids"]) for k in range(len(W_GRID))])
         coarse[role.name] = float(np.exp(np.interp(math.log(role.current), np.log(ids),
                                                    np.log(W_GRID))))
     # pass 2b: a fine sweep about the first estimate, with its finger count held
     grid = []
-    for role in all_roles:
+    for role in sized:
         vd, vg, vs = terminals(role, vgs_of[role.name])
         count = fixed_fingers(role, coarse[role.name])
         for k, scale in enumerate(FINE):
@@ -259,19 +312,39 @@ def size(all_roles):
             grid.append((f"{role.name}_{k}", role.kind, role.length * 1e-6, width, vd, vg, vs,
                          count))
     found = simulate(grid, "fine", "Id against W, fine")
-    for role in all_roles:
+    for role in sized:
         count = fixed_fingers(role, coarse[role.name])
         widths = np.array([min(coarse[role.name] * scale, count * 10e-6) for scale in FINE])
         ids = np.array([abs(found[f"{role.name}_{k}"]["ids"]) for k in range(len(FINE))])
         width = float(np.interp(role.current, ids, widths))
         role.fingers = count
         role.width = round(width / role.fingers / 0.05e-6) * 0.05e-6 * role.fingers
-    by_name = {role.name: role for role in all_roles}
     for role in all_roles:
         if role.unit is not None:
             reference = by_name[role.unit]
             role.fingers = role.count
             role.width = reference.width / reference.fingers * role.count
+
+    # hand-sized devices: built widths, gates solved for what their fingers carry
+    for role in all_roles:
+        if role.built:
+            as_built(role)
+    for step in range(ROUNDS):
+        entries = [gate_entry(by_name[name]) for name in FED_BY]
+        vgs_of.update(solve_gates(entries, f"built{step}"))
+        share_gates(SIZING_GATES)
+        moved = settle_nodes(assigned_nodes())
+        place(all_roles)
+        fingers = finger_currents(all_roles, f"built_fingers{step}")
+        feed_fingers(all_roles, fingers)
+        if moved < SETTLED:
+            break
+    else:
+        raise SystemExit(f"pdm: the bias network still moved {moved * 1e3:.2f} mV in round "
+                         f"{ROUNDS} of the sizing")
+    finger_found.clear()
+    finger_found.update(fingers)
+
     # pass 3: check at the chosen widths
     check = []
     for role in all_roles:
@@ -288,33 +361,81 @@ def fixed_fingers(role, width):
     return role.count if role.unit is None and role.count > 1 else fingers(width)
 
 
-def pbias_drop():
-    """Drop across the PMOS cascode bias resistor: folding-node target."""
-    # vbp_c = fold - Vsg(p cascode); the bias diode sits at vdd - Vsg(fold source)
-    return (VDD - vgs_of["pbias_diode"]) - (FOLD - vgs_of["p_cascode"])
+def settle_nodes(found):
+    """Take the new bias-network nodes; return the largest move."""
+    moved = max(abs(value - nodes[name]) for name, value in found.items())
+    nodes.update(found)
+    return moved
 
 
-def nbias_drop():
-    """Drop across the NMOS cascode bias resistor: sink-drain target."""
-    return (SINK + vgs_of["n_cascode"]) - vgs_of["bias_diode"]
+def assigned_nodes():
+    """Bias-network nodes that the assigned potentials ask for, from the output inward."""
+    top, bottom = string_units()
+    cascode = FOLD - vgs_of["p_cascode"]
+    return {"cmo": VDD - vgs_of["cmfb_load"], "vbp_diode": VDD - vgs_of["pbias_diode"],
+            "vbp_string": VDD - vgs_of["string_diode"], "vbp_cascode": cascode,
+            "pbias_t": cascode + bottom * UNIT_OHM * IOTA, "ncg": SINK + vgs_of["n_cascode"]}
+
+
+def string_drops(top, bottom, sink, gm, unit):
+    """Drops of the cascode string: the top carries both fingers, the bottom the flat one."""
+    return top * unit * (sink + gm), bottom * unit * sink
+
+
+STRING = ("vbp_string", "pbias_t", "vbp_cascode")
+
+
+def string_units(text=None, where="ip/pc_ota.spice"):
+    """pc_runit units from vbp_string to pbias_t and from pbias_t to vbp_cascode."""
+    if text is None:
+        text = (spice.ROOT / "ip" / "pc_ota.spice").read_text()
+    pairs = re.findall(r"^xr\S*\s+(\S+)\s+(\S+)\s+\S+\s+pc_runit\b", text, re.M)
+    return chain_units(pairs, STRING, where)
+
+
+def chain_units(pairs, waypoints, where):
+    """Units between successive waypoints of a chain of parallel groups in series."""
+    units, share, net, used = [], 0.0, waypoints[0], set()
+    for _ in range(len(pairs)):
+        group = [k for k, pair in enumerate(pairs) if net in pair and k not in used]
+        ahead = {pairs[k][1] if pairs[k][0] == net else pairs[k][0] for k in group}
+        if len(ahead) != 1 or net in ahead:
+            break
+        share += 1.0 / len(group)
+        used.update(group)
+        net = ahead.pop()
+        if net == waypoints[len(units) + 1]:
+            units.append(share)
+            share = 0.0
+            if len(units) == len(waypoints) - 1:
+                return tuple(units)
+    raise SystemExit(f"pdm: no single chain of pc_runit through {', '.join(waypoints)} in {where}")
 
 
 # ---------------------------------------------------------------- tables
 def write_ota(all_roles):
     lines = [BANNER,
              f"# pc_ota device roles at {PROCESS}, {TEMP:g} C, {VDD} V; "
-             f"overdrive {OVERDRIVE * 1e3:.0f} mV unless the gate is set by a level"]
+             f"overdrive {OVERDRIVE * 1e3:.0f} mV unless the gate is set by a level; "
+             "boost, boost_load, pbias_diode and string_diode as built"]
     lines += role_rows(all_roles)
-    lines.append("# bias resistors, from iota = 5 uA (pc_runit units of 20 kohm)")
-    for name, drop, node, sign in (("n_cascode_bias", nbias_drop(), "sink drain", 1.0),
-                                   ("p_cascode_bias", pbias_drop(), "folding node", -1.0)):
-        units = round(drop / IOTA / UNIT_OHM * 2) / 2
-        built = (SINK if sign > 0 else FOLD) + sign * (units * UNIT_OHM * IOTA - drop)
-        lines.append(f"{name:<14} drop {drop:6.3f} V  {drop / IOTA / 1e3:6.1f} kohm  "
-                     f"{drop / IOTA / UNIT_OHM:4.2f} units, built {units:.1f}: {node} {built:.3f} V")
-    vbn = vgs_of["bias_diode"]
-    lines.append(f"# vbn {vbn:.3f}  vbn_cascode {SINK + vgs_of['n_cascode']:.3f}  "
-                 f"cmi {VDD - vgs_of['cmfb_load']:.3f}  vbp_cascode {FOLD - vgs_of['p_cascode']:.3f}")
+    top, bottom = string_units()
+    sink, gm = finger_found["pbias_sink"], finger_found["pbias_gm"]
+    lines.append(f"# cascode string from vbp_string, in pc_runit units of {UNIT_OHM / 1e3:.0f} kohm "
+                 f"at iota {IOTA * 1e6:.0f} uA; built {top:.2f} unit at {(sink + gm) * 1e6:.2f} uA, "
+                 f"then {bottom:.2f} at {sink * 1e6:.2f} uA")
+    drop = nodes["vbp_string"] - nodes["vbp_cascode"]
+    built = sum(string_drops(top, bottom, sink, gm, UNIT_OHM))
+    lines.append(f"{'p_cascode_bias':<14} drop {drop:6.3f} V  {drop / IOTA / 1e3:6.1f} kohm  "
+                 f"{drop / IOTA / UNIT_OHM:4.2f} units, built {built / IOTA / UNIT_OHM:4.2f}: "
+                 f"folding node {FOLD + drop - built:.3f} V")
+    boost = next(role for role in all_roles if role.name == "boost")
+    lines.append(f"{'sink_drain':<14} boost Vgs {vgs_of['boost']:6.3f} V at "
+                 f"{boost.current * 1e6:.2f} uA from its load: sink drain {vgs_of['boost']:.3f} V")
+    lines.append(f"# vbn {vgs_of['bias_diode']:.3f}  cmi {nodes['cmo']:.3f}  "
+                 f"vbp_diode {nodes['vbp_diode']:.3f}  vbp_string {nodes['vbp_string']:.3f}  "
+                 f"pbias_t {nodes['pbias_t']:.3f}  vbp_cascode {nodes['vbp_cascode']:.3f}  "
+                 f"ncg {nodes['ncg']:.3f}")
     (TABLES / "pc_ota.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -507,10 +628,11 @@ def switch_verdict(overdrives):
 
 # ---------------------------------------------------------------- corner bias
 UNIT_CHAIN = 3           # pc_runit units from igm to vbn and from iota to vbf
-PBIAS_UNITS = 2.5        # units from vbp_diode to vbp_cascode, as built
 VGS_GRID = np.arange(0.05, 0.85, 0.005)
-ROUNDS = 3
-BIAS_VALUES = ("igm", "iota", "vcmo", "vcmi", "tap_hi", "tap_lo", "run")
+SOURCE_CLEAR = 0.005     # V, least |Vds| of a moving-source sweep
+ROUNDS = 12
+SETTLED = 0.2e-3         # V, largest move of a potential in the last round
+BIAS_VALUES = ("igm", "iota", "unit", "vcmo", "vcmi", "tap_hi", "tap_lo", "run")
 
 
 def unit_chain(port, end, units):
@@ -542,6 +664,7 @@ def corner_bias_deck():
               "xthr vdd 0 ithr vdd 0 vth vcmo vcmi pc_thr",
               ".control", "op",
               "let igm = i(vmigm)", "let iota = i(vmiota)",
+              f"let unit = (v(iota_in) - v(vbf)) / iota / {UNIT_CHAIN}",
               "let vcmo = v(vcmo)", "let vcmi = v(vcmi)",
               "let tap_hi = v(xthr.tap_hi)", "let tap_lo = v(xthr.tap_lo)",
               "let run = v(run)",
@@ -550,7 +673,7 @@ def corner_bias_deck():
 
 
 def corner_bias():
-    """igm, iota and the pc_thr levels at the corner; pc_vi must be running."""
+    """igm, iota, the unit and the pc_thr levels at the corner; pc_vi must be running."""
     return bias_values(spice.run(corner_bias_deck(), RUNS / "bias"), RUNS / "bias")
 
 
@@ -560,9 +683,14 @@ def bias_values(output, where):
     missing = [name for name in BIAS_VALUES if name not in found]
     if missing:
         raise SystemExit(f"pdm: no {', '.join(missing)} in the bias run ({where})")
-    if found["run"] < VDD / 2 or not 1e-6 < found["igm"] < 20e-6:
+    running = all(1e-6 < found[name] < 20e-6 for name in ("igm", "iota"))
+    if found["run"] < VDD / 2 or not running:
         raise SystemExit(f"pdm: pc_vi is not running at {PROCESS}, {TEMP:g} C, {VDD} V: "
-                         f"igm {found['igm'] * 1e6:.2f} uA, run {found['run']:.3f} V")
+                         f"igm {found['igm'] * 1e6:.2f} uA, iota {found['iota'] * 1e6:.2f} uA, "
+                         f"run {found['run']:.3f} V")
+    if not 10e3 < found["unit"] < 40e3:
+        raise SystemExit(f"pdm: pc_runit reads {found['unit'] / 1e3:.2f} kohm in the bias run "
+                         f"({where}), not near {UNIT_OHM / 1e3:.0f} kohm")
     return found
 
 
@@ -570,29 +698,39 @@ def bias_values(output, where):
 def solve_gates(devices, folder):
     """|Vgs| that carries each device's current.
 
-    devices: (label, kind, length, width, ng, current, vs, vd), vd None for a diode.
+    devices: (label, kind, length, width, ng, current, vs, vd[, vg]), vd None for a
+    diode; with vg the gate stays there and the source moves instead, over the part
+    of VGS_GRID that keeps the source beyond the drain.
     """
-    grid = []
-    for label, kind, length, width, count, current, vs, vd in devices:
+    grid, sweeps = [], {}
+    for label, kind, length, width, count, current, vs, vd, *gate in devices:
         sign = 1.0 if kind == "n" else -1.0
-        for k, vgs in enumerate(VGS_GRID):
-            vg = vs + sign * vgs
+        sweep = VGS_GRID
+        if gate:
+            sweep = VGS_GRID[VGS_GRID > sign * (gate[0] - vd) + SOURCE_CLEAR]
+        sweeps[label] = sweep
+        for k, vgs in enumerate(sweep):
+            if gate:
+                vg, vs = gate[0], gate[0] - sign * vgs
+            else:
+                vg = vs + sign * vgs
             grid.append((f"{label}_{k}", kind, length, width, vg if vd is None else vd, vg, vs, count))
     found = simulate(grid, folder, "Id against Vgs")
     gates = {}
-    for label, kind, length, width, count, current, vs, vd in devices:
-        ids = np.array([max(abs(found[f"{label}_{k}"]["ids"]), 1e-18) for k in range(len(VGS_GRID))])
-        gates[label] = gate_for(label, current, ids)
+    for device in devices:
+        label, current, sweep = device[0], device[5], sweeps[device[0]]
+        ids = np.array([max(abs(found[f"{label}_{k}"]["ids"]), 1e-18) for k in range(len(sweep))])
+        gates[label] = gate_for(label, current, ids, sweep)
     return gates
 
 
-def gate_for(label, current, ids):
-    """|Vgs| on VGS_GRID at which the swept |Id| equals current, log-interpolated."""
+def gate_for(label, current, ids, sweep=VGS_GRID):
+    """|Vgs| on the sweep at which the swept |Id| equals current, log-interpolated."""
     # a nan in the sweep fails every comparison, so rising is tested as a pass, not a failure
-    if not ids[0] < current < ids[-1] or not np.all(np.diff(ids) > 0):
-        raise SystemExit(f"pdm: {label} cannot carry {current * 1e6:.2f} uA for |Vgs| "
-                         f"{VGS_GRID[0]:.2f} to {VGS_GRID[-1]:.2f} V")
-    return float(np.interp(math.log(current), np.log(ids), VGS_GRID))
+    if len(ids) < 2 or not ids[0] < current < ids[-1] or not np.all(np.diff(ids) > 0):
+        span = f"{sweep[0]:.2f} to {sweep[-1]:.2f} V" if len(sweep) else "no sweep"
+        raise SystemExit(f"pdm: {label} cannot carry {current * 1e6:.2f} uA for |Vgs| {span}")
+    return float(np.interp(math.log(current), np.log(ids), sweep))
 
 
 def as_built(role):
@@ -601,57 +739,51 @@ def as_built(role):
     role.width, role.length, role.fingers = width, length * 1e6, count
 
 
-def gate_entry(role, drain=None):
-    """A role as a solve_gates device at its present terminals."""
+def gate_entry(role, drain=None, gate=None):
+    """A role as a solve_gates device at its present terminals, its source moving if gate."""
     vd = None if role.diode else drain if drain is not None else role.drain
-    return (role.name, role.kind, role.length * 1e-6, role.width, role.fingers, role.current,
-            role.source, vd)
+    entry = (role.name, role.kind, role.length * 1e-6, role.width, role.fingers, role.current,
+             role.source, vd)
+    return entry if gate is None else entry + (gate,)
+
+
+# roles whose gate is solved at the corner; the others share one of these gates
+SOLVED = ("bias_diode", "flat_diode", "cmfb_load", "cmfb_cascode", "p_cascode", "n_cascode",
+          "input", "cmfb_pair", "pbias_diode", "string_diode", "boost")
+# The cascodes and the pairs are solved with the gate held and the source moving, so
+# that each one is solved at its own source, not at the source of the round before.
+GATE_NODES = {"p_cascode": "vbp_cascode", "cmfb_cascode": "vbp_cascode"}
+# diodes and the boost device carry what their fingers carry at the fingers' own drains
+FED_BY = {"string_diode": ("pbias_sink", "pbias_gm"), "pbias_diode": ("pbias_ref",),
+          "boost": ("boost_load",)}
+FINGERS = ("pbias_ref", "pbias_gm", "pbias_sink", "boost_load")
 
 
 def check(bias):
     """The built OTA at the corner: currents from igm and iota, gates solved, potentials derived."""
-    global VCMO, VCMI, TAP_HI, TAP_LO, OUT_LO, OUT_HI, FOLD, SINK, TAIL, CMFB_TAIL, pbias_node
+    global VCMO, VCMI, TAP_HI, TAP_LO, OUT_LO, OUT_HI
     VCMO, VCMI, TAP_HI, TAP_LO = bias["vcmo"], bias["vcmi"], bias["tap_hi"], bias["tap_lo"]
     OUT_LO, OUT_HI = TAP_LO - OVERSHOOT, TAP_HI + OVERSHOOT
-    scale = bias["igm"] / IGM
-    flat = device_size("pc_ota", "xm_fbias")
-    boost = device_size("pc_ota", "xm_boost_p")
+    top, bottom = string_units()
+    fingers = {"pbias_ref": bias["iota"], "pbias_gm": bias["igm"], "pbias_sink": bias["iota"],
+               "boost_load": bias["iota"]}
     for step in range(ROUNDS):
-        all_roles = roles()
+        all_roles = corner_roles(bias, fingers)
         by_name = {role.name: role for role in all_roles}
-        for role in all_roles:
-            as_built(role)
-        scale_budget(all_roles, scale)
-        # roles that set a gate or a node; the mirrors follow from them
-        cmi = VDD - vgs_of.get("cmfb_load", 0.5)
-        devices = [gate_entry(by_name[name]) for name in
-                   ("bias_diode", "cmfb_load", "pbias_diode", "p_cascode", "n_cascode", "input")]
-        devices += [gate_entry(by_name["cmfb_pair"], cmi),
-                    ("flat_diode", "n", flat[1], flat[0], flat[2], IOTA, 0.0, None),
-                    # the boost device holds the sink drain at its own Vgs; its load
-                    # copies the vbp diode, so it runs on iota
-                    ("boost", "n", boost[1], boost[0], boost[2], IOTA, 0.0,
-                     SINK + vgs_of.get("n_cascode", 0.4))]
-        gates = solve_gates(devices, f"check{step}")
-        vgs_of.update({name: gates[name] for name in by_name if name in gates})
-        for name in ("n_sink", "tail", "cmfb_tail"):
-            vgs_of[name] = gates["bias_diode"]
-        vgs_of["pbias_sink"] = gates["flat_diode"]
-        vgs_of["fold_source"] = gates["cmfb_load"]
-        vgs_of["flat_diode"], vgs_of["boost"] = gates["flat_diode"], gates["boost"]
-        # potentials of the built bias network
-        # iota is 0.3 V over three units, so its drop on a unit is 0.1 V at every
-        # corner and the typical unit with the flat iota gives it exactly.
-        pbias_node, FOLD, SINK, TAIL, CMFB_TAIL = bias_network(gates)
-    # final roles at the derived potentials
-    all_roles = roles()
-    for role in all_roles:
-        as_built(role)
-    scale_budget(all_roles, scale)
-    for role in all_roles:
-        drain = drain_of(role, vgs_of[role.name])
-        if drain is not None:
-            role.drain = drain
+        entries = [gate_entry(by_name[name], gate=held_gate(by_name[name]))
+                   for name in SOLVED if name in by_name]
+        gates = solve_gates(entries, f"check{step}")
+        vgs_of.update(gates)
+        share_gates(CHECK_GATES)
+        fingers = finger_currents(all_roles, f"fingers{step}")
+        found = bias_network(gates, fingers, bias["unit"], top, bottom)
+        moved = settle(found)
+        if moved < SETTLED:
+            break
+    else:
+        raise SystemExit(f"pdm: the bias network still moved {moved * 1e3:.2f} mV in round "
+                         f"{ROUNDS} at {PROCESS}, {TEMP:g} C, {VDD} V")
+    all_roles = corner_roles(bias, fingers)
     rows = []
     for role in all_roles:
         vd, vg, vs = terminals(role, vgs_of[role.name])
@@ -660,35 +792,106 @@ def check(bias):
     for role in all_roles:
         role.result = found[role.name]
         role.vth = found[role.name]["vth"]
+    finger_found.clear()
+    finger_found.update(fingers)
     return all_roles
 
 
-def scale_budget(all_roles, scale):
-    """The igm-fed roles follow igm; the iota-fed roles keep their budget."""
+def held_gate(role):
+    """Gate potential of a role whose source follows its gate, else None."""
+    if role.name in GATE_NODES:
+        return nodes[GATE_NODES[role.name]]
+    return role.gate
+
+
+def corner_roles(bias, fingers):
+    """Roles with built widths, the corner's currents and the present potentials."""
+    all_roles = roles()
+    for role in all_roles:
+        as_built(role)
+    scale_budget(all_roles, bias["igm"] / IGM, bias["iota"] / IOTA)
+    feed_fingers(all_roles, fingers)
+    place(all_roles)
+    return all_roles
+
+
+def scale_budget(all_roles, igm_scale, iota_scale):
+    """The igm-fed roles follow igm and the iota-fed roles iota."""
     for role in all_roles:
         if role.feed == "igm":
-            role.current *= scale
+            role.current *= igm_scale
+        elif role.feed == "iota":
+            role.current *= iota_scale
 
 
-def bias_network(gates):
-    """vbp_cascode, folding node, sink drain, tail and CMFB tail from the solved gates."""
-    pbias = VDD - gates["pbias_diode"] - PBIAS_UNITS * UNIT_OHM * IOTA
-    return (pbias, pbias + gates["p_cascode"], gates["boost"], VCMI - gates["input"],
-            VCMO - gates["cmfb_pair"])
+def feed_fingers(all_roles, fingers):
+    """Each finger-fed role carries the sum of its fingers' currents."""
+    for role in all_roles:
+        if role.name in FED_BY:
+            role.current = sum(fingers[name] for name in FED_BY[role.name])
+
+
+def finger_currents(all_roles, folder):
+    """|Id| of each bias finger at its shared gate and its present drain."""
+    rows = []
+    for role in all_roles:
+        if role.name in FINGERS:
+            vd, vg, vs = terminals(role, vgs_of[role.name])
+            rows.append((role.name, role.kind, role.length * 1e-6, role.width, vd, vg, vs,
+                         role.fingers))
+    found = simulate(rows, folder, "bias fingers at their drains")
+    return {name: abs(found[name]["ids"]) for name in FINGERS}
+
+
+def bias_network(gates, fingers, unit, top, bottom):
+    """Node potentials of the built OTA from the solved gates and the finger currents."""
+    string = VDD - gates["string_diode"]
+    drop_top, drop_bottom = string_drops(top, bottom, fingers["pbias_sink"], fingers["pbias_gm"],
+                                         unit)
+    cascode = string - drop_top - drop_bottom
+    cmo = VDD - gates["cmfb_load"]
+    # without a cascode the CMFB load is a diode, its drain on cmo
+    cm_lo = cascode + gates["cmfb_cascode"] if "cmfb_cascode" in gates else cmo
+    return {"vbp_diode": VDD - gates["pbias_diode"], "vbp_string": string,
+            "pbias_t": string - drop_top, "vbp_cascode": cascode,
+            "fold": cascode + gates["p_cascode"], "cm_lo": cm_lo, "cmo": cmo, "sink": gates["boost"],
+            "ncg": gates["boost"] + gates["n_cascode"], "tail": VCMI - gates["input"],
+            "cmfb_tail": VCMO - gates["cmfb_pair"]}
+
+
+def settle(found):
+    """Take the new potentials; return the largest move from the present ones."""
+    global FOLD, SINK, TAIL, CMFB_TAIL, CM_LO
+    present = dict(nodes, fold=FOLD, sink=SINK, tail=TAIL, cmfb_tail=CMFB_TAIL, cm_lo=CM_LO)
+    moved = max(abs(value - present[name]) for name, value in found.items())
+    nodes.update(found)
+    FOLD, SINK, TAIL, CMFB_TAIL, CM_LO = (found[name] for name in
+                                          ("fold", "sink", "tail", "cmfb_tail", "cm_lo"))
+    return moved
 
 
 def write_check(all_roles, bias):
+    top, bottom = string_units()
+    sink, gm, boost = (finger_found[name] for name in ("pbias_sink", "pbias_gm", "boost_load"))
+    drop_top, drop_bottom = string_drops(top, bottom, sink, gm, bias["unit"])
     lines = [BANNER,
              f"# pc_ota device roles at {PROCESS}, {TEMP:g} C, {VDD} V; widths as built in "
              "ip/pc_ota.spice, each gate solved for its role's current"]
     lines += role_rows(all_roles)
     lines.append(f"# bias: igm {bias['igm'] * 1e6:.2f} uA, x{bias['igm'] / IGM:.3f} on the budget; "
-                 f"iota held at {IOTA * 1e6:.0f} uA, pc_vi gives {bias['iota'] * 1e6:.2f} uA")
+                 f"iota {bias['iota'] * 1e6:.2f} uA, x{bias['iota'] / IOTA:.3f}; "
+                 f"pc_runit {bias['unit'] / 1e3:.2f} kohm")
     lines.append(f"# levels: tap_lo {TAP_LO:.3f}  vcmo {VCMO:.3f}  tap_hi {TAP_HI:.3f}  vcmi {VCMI:.3f}  "
                  f"outputs {OUT_LO:.3f} to {OUT_HI:.3f}")
+    cm_lo = f"cm_lo {CM_LO:.3f}  " if any(role.name == "cmfb_cascode" for role in all_roles) else ""
     lines.append(f"# vbn {vgs_of['bias_diode']:.3f}  vbf {vgs_of['flat_diode']:.3f}  "
-                 f"cmi {VDD - vgs_of['cmfb_load']:.3f}  vbp_diode {VDD - vgs_of['pbias_diode']:.3f}  "
-                 f"vbp_cascode {pbias_node:.3f}  sink drain {SINK:.3f} (boost Vgs at iota)")
+                 f"cmi {nodes['cmo']:.3f}  vbp_diode {nodes['vbp_diode']:.3f}  "
+                 f"vbp_string {nodes['vbp_string']:.3f}  pbias_t {nodes['pbias_t']:.3f}  "
+                 f"vbp_cascode {nodes['vbp_cascode']:.3f}  {cm_lo}sink drain {SINK:.3f}  "
+                 f"ncg {nodes['ncg']:.3f}")
+    lines.append(f"# string: {top:.2f} unit at {(sink + gm) * 1e6:.2f} uA drops {drop_top:.3f} V, "
+                 f"{bottom:.2f} units at {sink * 1e6:.2f} uA drop {drop_bottom:.3f} V; "
+                 f"boost on {boost * 1e6:.2f} uA from its load")
     (TABLES / "pc_ota.txt").write_text("\n".join(lines) + "\n")
 
 

@@ -2,14 +2,15 @@
 * pc_ota.spice  folded-cascode integrator OTA with CMFB
 * ----------------------------------------------------------------------------
 * Fully differential folded cascode, NMOS input pair at vcmi, outputs at
-* vcmo +- 50 mV (levels from pc_thr). Sizes are the rows of design/pdm/pc_ota.txt
-* (ss, -40 C, 1.08 V, 60 mV overdrive). igm, the constant-gm current (5 uA at
-* tt, 27 C), sets the pair, sink and CMFB currents through the vbn diode, so
-* the pair's gm*R and with it the integrator lag track R*C. iota, the flat
-* V-to-I current, biases only the PMOS cascode branch: on igm its I*R drop
-* would shrink at cold and leave the folding sources short of Vds. The NMOS
-* cascode gates come from one-device boost amplifiers that hold each sink
-* drain at a boost device's Vgs (design/pdm/pc_ota.txt predates the boost).
+* vcmo +- 50 mV (levels from pc_thr). The core's sizes are the rows of
+* design/pdm/pc_ota.txt (ss, -40 C, 1.08 V, 60 mV overdrive); the CMFB tail
+* and the bias strings were set afterwards on the circuit as built. igm, the
+* constant-gm current (5 uA at tt, 27 C), sets the pair, sink and CMFB
+* currents through the vbn diode, so the pair's gm*R and with it the
+* integrator lag track R*C. The PMOS cascode bias runs mostly on iota, the
+* flat V-to-I current: on igm alone its I*R drop would shrink at cold and
+* leave the folding sources short of Vds. The NMOS cascode gates come from
+* one-device boost amplifiers that hold each sink drain at a boost device's Vgs.
 * The CMFB amplifier's diode output cmo is joined to cmi (the folding-source
 * gates) in pc_top, so a stability deck can break the loop there.
 .subckt pc_ota vdd vss en inp inn outp outn vcmo cmo cmi iota igm
@@ -21,6 +22,7 @@ xm_en_n   en_b en  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xm_off_vbn  vbn        en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm_off_cmo  cmo        en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm_off_vbp  vbp_diode  en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_off_vbs  vbp_string en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * en low: inputs and outputs to vss, so that start-up begins from one known
 * state; long L keeps their leakage off the summing nodes at 125 C
 xm_off_inp  inp  en_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1
@@ -33,12 +35,23 @@ xr_nbias1 igm        nbias_1  vss pc_runit
 xr_nbias2 nbias_1    nbias_2  vss pc_runit
 xr_nbias3 nbias_2    vbn      vss pc_runit
 xm_bias   vbn  vbn  vss vss sg13_lv_nmos w=5.4u  l=1u ng=1
-* PMOS cascode bias: diode, 2.5 units, sink (rows pbias_diode, pbias_sink)
+* boost-load bias: a PMOS diode on one flat finger (row pbias_diode)
 xm_pbias_diode vbp_diode vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
-xr_pbias1 vbp_diode  pbias_1      vss pc_runit
-xr_pbias2 pbias_1    pbias_2      vss pc_runit
-xr_pbias3 pbias_2    vbp_cascode  vss pc_runit
-xr_pbias4 pbias_2    vbp_cascode  vss pc_runit
+xm_pbias_ref   vbp_diode vbf       vss vss sg13_lv_nmos w=5.4u l=1u ng=1
+* PMOS cascode bias: its own diode, then 1/3 unit carrying copies of the flat
+* and the constant-gm currents, then 1.5 units carrying the flat copy alone
+* (row pbias_sink). The drop grows with temperature, so the folding node sits
+* 25 mV higher at ss, -40 C, where the PMOS cascode binds at outp's high
+* extreme, and moves -5 to +3 mV at 125 C, where each process corner binds in
+* another device
+xm_pbias_sdiode vbp_string vbp_string vdd vdd sg13_lv_pmos w=14.3u l=0.5u ng=1
+xr_pbias1 vbp_string pbias_t      vss pc_runit
+xr_pbias2 vbp_string pbias_t      vss pc_runit
+xr_pbias3 vbp_string pbias_t      vss pc_runit
+xr_pbias4 pbias_t    pbias_1      vss pc_runit
+xr_pbias5 pbias_1    vbp_cascode  vss pc_runit
+xr_pbias6 pbias_1    vbp_cascode  vss pc_runit
+xm_pbias_gm    pbias_t     vbn vss vss sg13_lv_nmos w=5.4u l=1u ng=1
 xm_pbias_sink  vbp_cascode vbf vss vss sg13_lv_nmos w=5.4u l=1u ng=1
 * flat bias for the cascode branch: iota down 3 units onto its own diode
 xr_fbias1 iota       fbias_1  vss pc_runit
@@ -70,11 +83,14 @@ xm_ncas_n outn ncg_n sink_n vss sg13_lv_nmos w=9.45u l=0.5u ng=1
 xm_sink_p sink_p vbn vss vss sg13_lv_nmos w=21.6u l=1u ng=4
 xm_sink_n sink_n vbn vss vss sg13_lv_nmos w=21.6u l=1u ng=4
 * cascode gain boost: a one-device amplifier holds each sink drain near
-* its Vgs; the plain cascode left the DC gain at 46 dB at slow
+* its Vgs; the plain cascode left the DC gain at 46 dB at slow. The loads
+* are 7.5 um, not 8.3 um, because xm_pbias_ref runs at a higher Vds than the
+* string sink that set vbp_diode before; at 7.5 um the split between sink and
+* NMOS cascode at ff, 125 C is as it was
 xm_boost_p  ncg_p sink_p    vss vss sg13_lv_nmos w=4.4u l=1u   ng=1
 xm_boost_n  ncg_n sink_n    vss vss sg13_lv_nmos w=4.4u l=1u   ng=1
-xm_bload_p  ncg_p vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
-xm_bload_n  ncg_n vbp_diode vdd vdd sg13_lv_pmos w=8.3u l=0.5u ng=1
+xm_bload_p  ncg_p vbp_diode vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1
+xm_bload_n  ncg_n vbp_diode vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=1
 xm_off_ncgp ncg_p en_b      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xm_off_ncgn ncg_n en_b      vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
@@ -88,7 +104,13 @@ xc_sense_n outn sense cap_cmim w=6.3u l=6.3u
 * sense rising takes current from the cmo diode, cmo rises, the folding sources ease
 xm_cm_ref   cmo        vcmo  cmfb_tail vss sg13_lv_nmos w=16.1u l=1u ng=2
 xm_cm_sense cmfb_dump  sense cmfb_tail vss sg13_lv_nmos w=16.1u l=1u ng=2
-xm_cm_tail  cmfb_tail  vbn   vss       vss sg13_lv_nmos w=32.4u l=1u ng=6
+* tail fingers 5.6 um, not the diode's 5.4 um. At ss, -40 C the tail runs at
+* 0.26 V against the diode's 0.35 V and the folding sources at 0.20 V against
+* their loads' 0.49 V, and on 5.4 um the CMFB pair had to unbalance for both:
+* the output common mode sat 15 mV under vcmo. Now it sits 10 mV under at
+* ss, -40 C and 1 mV under to 7 mV over at 125 C, where both shortfalls are
+* smaller
+xm_cm_tail  cmfb_tail  vbn   vss       vss sg13_lv_nmos w=33.6u l=1u ng=6
 xm_cm_load  cmo        cmo   vdd       vdd sg13_lv_pmos w=24.9u l=0.5u ng=3
 xm_cm_dump  cmfb_dump  cmfb_dump vdd   vdd sg13_lv_pmos w=24.9u l=0.5u ng=3
 

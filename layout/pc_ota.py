@@ -42,11 +42,11 @@ ROWS = {
 # tap rails: name, PCell, x, y (active lower left), length, net
 RAILS = [
     ("tap_n2", "ptap1", -16.5, -2.0, 60.5, "vss"),
-    ("tap_n1", "ptap1", -16.5,  7.0, 60.5, "vss"),
-    ("tap_p1", "ntap1",  -2.5, 36.5, 38.0, "vdd"),
-    ("tap_p2", "ntap1",  -2.5, 49.0, 38.0, "vdd"),
+    ("tap_n1", "ptap1", -16.5,  7.0, 65.5, "vss"),
+    ("tap_p1", "ntap1",  -2.5, 36.5, 42.5, "vdd"),
+    ("tap_p2", "ntap1",  -2.5, 49.0, 42.5, "vdd"),
 ]
-NWELL = (-3.2, 29.5, 36.2, 50.5)
+NWELL = (-3.2, 29.5, 40.7, 50.5)
 
 # ---------------------------------------------------------------- devices
 # name, PCell, w, l, ng, row, x, drain, gate, source; strap heights (um above
@@ -66,7 +66,7 @@ DEVICES = [
     ("xm_tail",        "nmos", 21.6, 1.0,  4, "n2",   5.62, "tail",        "vbn",         "vss",       None, None),
     ("xm_sink_n",      "nmos", 21.6, 1.0,  4, "n2",  12.24, "sink_n",      "vbn",         "vss",       None, None),
     ("xm_boost_n",     "nmos", 4.4,  1.0,  1, "n2",  18.88, "ncg_n",       "sink_n",      "vss",       None, None),
-    ("xm_cm_tail",     "nmos", 32.4, 1.0,  6, "n2",  22.0,  "cmfb_tail",   "vbn",         "vss",       None, None),
+    ("xm_cm_tail",     "nmos", 33.6, 1.0,  6, "n2",  22.0,  "cmfb_tail",   "vbn",         "vss",       None, None),
     ("xm_bias",        "nmos", 5.4,  1.0,  1, "n2",  32.0,  "vbn",         "vbn",         "vss",       None, None),
     ("xm_fbias",       "nmos", 5.4,  1.0,  1, "n2",  34.5,  "vbf",         "vbf",         "vss",       None, None),
     ("xm_pbias_sink",  "nmos", 5.4,  1.0,  1, "n2",  37.0,  "vbp_cascode", "vbf",         "vss",       None, None),
@@ -84,13 +84,15 @@ DEVICES = [
     ("xm_ncas_n",      "nmos", 9.45, 0.5,  2, "n1",  15.0,  "outn",        "ncg_n",       "sink_n",    1.2,  3.5),
     ("xm_cm_ref",      "nmos", 16.1, 1.0,  4, "n1",  21.0,  "cmo",         "vcmo",        "cmfb_tail", 1.0,  3.0),
     ("xm_cm_sense",    "nmos", 16.1, 1.0,  4, "n1",  28.0,  "cmfb_dump",   "sense",       "cmfb_tail", 1.0,  3.0),
+    ("xm_pbias_ref",   "nmos", 5.4,  1.0,  1, "n1",  36.0,  "vbp_diode",   "vbf",         "vss",       None, None),
+    ("xm_pbias_gm",    "nmos", 5.4,  1.0,  1, "n1",  46.0,  "pbias_t",     "vbn",         "vss",       None, None),
     # p1: PMOS cascodes
     ("xm_pcas_p",      "pmos", 38.0, 0.5,  8, "p1",  -2.0,  "outp",        "vbp_cascode", "fold_p",    3.5,  1.2),
     ("xm_pcas_n",      "pmos", 38.0, 0.5,  8, "p1",  11.72, "outn",        "vbp_cascode", "fold_n",    3.5,  1.2),
     # p2: folding sources, boost loads, CMFB loads, bias diode and switches, sources on vdd
     ("xm_fold_p",      "pmos", 49.8, 0.5,  6, "p2",  -1.0,  "fold_p",      "cmi",         "vdd",       None, None),
-    ("xm_bload_p",     "pmos", 8.3,  0.5,  1, "p2",   5.8,  "ncg_p",       "vbp_diode",   "vdd",       None, None),
-    ("xm_bload_n",     "pmos", 8.3,  0.5,  1, "p2",  10.08, "ncg_n",       "vbp_diode",   "vdd",       None, None),
+    ("xm_bload_p",     "pmos", 7.5,  0.5,  1, "p2",   5.8,  "ncg_p",       "vbp_diode",   "vdd",       None, None),
+    ("xm_bload_n",     "pmos", 7.5,  0.5,  1, "p2",  10.08, "ncg_n",       "vbp_diode",   "vdd",       None, None),
     ("xm_fold_n",      "pmos", 49.8, 0.5,  6, "p2",  12.48, "fold_n",      "cmi",         "vdd",       None, None),
     ("xm_cm_load",     "pmos", 24.9, 0.5,  3, "p2",  20.0,  "cmo",         "cmo",         "vdd",       None, None),
     ("xm_cm_dump",     "pmos", 24.9, 0.5,  3, "p2",  24.5,  "cmfb_dump",   "cmfb_dump",   "vdd",       None, None),
@@ -98,6 +100,8 @@ DEVICES = [
     ("xm_en_p",        "pmos", 1.0,  0.13, 1, "p2",  31.5,  "en_b",        "en",          "vdd",       None, None),
     ("xm_off_cmo",     "pmos", 1.0,  0.13, 1, "p2",  33.0,  "cmo",         "en",          "vdd",       None, None),
     ("xm_off_vbp",     "pmos", 1.0,  0.13, 1, "p2",  34.5,  "vbp_diode",   "en",          "vdd",       None, None),
+    ("xm_pbias_sdiode", "pmos", 14.3, 0.5, 2, "p2",  36.0,  "vbp_string",  "vbp_string",  "vdd",       None, None),
+    ("xm_off_vbs",     "pmos", 1.0,  0.13, 1, "p2",  39.0,  "vbp_string",  "en",          "vdd",       None, None),
 ]
 # The input pair's second device of each side is drawn mirrored (drain strip
 # on the left), so that the row reads S D | D S | S D | D S.
@@ -108,7 +112,7 @@ MIRRORED = {"xm_in_n.a", "xm_in_p.b"}
 BAND_Y = 15.5
 TRACKS = ["vss", "vbn", "vbf", "inn", "inp", "sense", "igm", "iota", "en_b", "en",
           "ncg_n", "ncg_p", "outn", "outp", "vbp_cascode", "fold_n", "fold_p",
-          "vbp_diode", "cmo", "cmfb_dump", "cmi", "vdd"]
+          "vbp_diode", "cmo", "cmfb_dump", "cmi", "vdd", "vbp_string", "pbias_t"]
 TRACK_PITCH = 0.6
 
 # Metal3 verticals: net, x, device terminals tapped on the way. A net with
@@ -150,7 +154,10 @@ DROPS = [
     ("sense",        30.22, ["xm_cm_sense.g"]),
     # bias diodes, pbias sink, power-down switches
     ("vbn",          33.53, ["xm_bias.d", "xm_bias.g"]),
-    ("vbf",          36.03, ["xm_fbias.d", "xm_fbias.g"]),
+    ("vbf",          36.03, ["xm_fbias.d", "xm_fbias.g", "xm_pbias_ref.g"]),
+    ("vbp_diode",    37.53, ["xm_pbias_ref.d"]),
+    ("pbias_t",      47.53, ["xm_pbias_gm.d"]),
+    ("vbn",          46.84, ["xm_pbias_gm.g"]),
     ("vbp_cascode",  38.53, ["xm_pbias_sink.d"]),
     ("vbn",          40.16, ["xm_off_vbn.d"]),
     ("en_b",         40.9,  ["xm_off_vbn.g"]),
@@ -177,6 +184,8 @@ DROPS = [
     ("en_b",         31.7,  ["xm_en_p.d"]),
     ("cmo",          33.66, ["xm_off_cmo.d"]),
     ("vbp_diode",    35.16, ["xm_off_vbp.d"]),
+    ("vbp_string",   37.03, ["xm_pbias_sdiode.d", "xm_pbias_sdiode.g", "xm_off_vbs.d"]),
+    ("en",           39.405, ["xm_off_vbs.g"]),
 ]
 
 # Supply verticals at the left edge join the tap rails to the band
@@ -201,7 +210,7 @@ SENSE_SEGMENTS, SENSE_LENGTH, SENSE_WIDTH = 20, 46.5, 0.5
 
 # pc_runit units: rppd and rhigh of ip/pc_runit.spice side by side,
 # joined at the top. a is the rppd bottom head, b the rhigh bottom head.
-RUNIT_X, RUNIT_Y, RUNIT_PITCH = -62.0, -3.0, 4.0
+RUNIT_X, RUNIT_Y, RUNIT_PITCH = -70.0, -3.0, 4.0
 # The schematic's rhigh of 0.544 um is off the 5 nm grid; 0.545 um is within
 # the 1% that LVS allows.
 RPPD = dict(w=0.5, l=36.46)
@@ -213,10 +222,12 @@ RUNITS = [  # name, a, b
     ("xr_fbias1", "iota",    "fbias_1"),
     ("xr_fbias2", "fbias_1", "fbias_2"),
     ("xr_fbias3", "fbias_2", "vbf"),
-    ("xr_pbias1", "vbp_diode", "pbias_1"),
-    ("xr_pbias2", "pbias_1", "pbias_2"),
-    ("xr_pbias3", "pbias_2", "vbp_cascode"),
-    ("xr_pbias4", "pbias_2", "vbp_cascode"),
+    ("xr_pbias1", "vbp_string", "pbias_t"),
+    ("xr_pbias2", "vbp_string", "pbias_t"),
+    ("xr_pbias3", "vbp_string", "pbias_t"),
+    ("xr_pbias4", "pbias_t", "pbias_1"),
+    ("xr_pbias5", "pbias_1", "vbp_cascode"),
+    ("xr_pbias6", "pbias_1", "vbp_cascode"),
 ]
 
 # ports other than supplies are labelled on their Metal4 track; vcmo on its gate strap

@@ -17,12 +17,12 @@ PERIOD = 100e-9
 EN_AT = 300e-9
 
 
-def counted_deck(en_at=EN_AT):
+def counted_deck(en_at=EN_AT, edges=None):
     """A 10 MHz clock from t = 0 and en rising at en_at, against the counter."""
     lines = ["edge counter on a known clock",
              f"vclk clk 0 pulse(0 1.2 {PERIOD / 2:g} 1n 1n {PERIOD / 2 - 1e-9:g} {PERIOD:g})",
              f"ven en 0 pwl(0 0 {en_at:g} 0 {en_at + 1e-9:g} 1.2)"]
-    lines += oscillator.edge_counter()
+    lines += oscillator.edge_counter(edges)
     lines += [".save v(clk) v(edges_done)", ".tran 0.5n 3u",
               ".control", "stop when v(edges_done) > 0.5", "run",
               "wrdata clk.txt v(clk)", ".endc", ".end"]
@@ -46,10 +46,22 @@ def test_edges_before_en_are_not_counted(tmp_path):
     assert times[-1] == pytest.approx(1850e-9, abs=5e-9)
 
 
+def test_a_run_of_four_edges_ends_at_the_fourth(tmp_path):
+    spice.run(counted_deck(edges=4), tmp_path)
+    times, clk = measure.read_columns(tmp_path / "clk.txt", 1)
+    rises = [time for time in measure.crossings(times, clk, 0.6, "rise") if time > EN_AT]
+    assert len(rises) == 4
+    assert times[-1] == pytest.approx(650e-9, abs=5e-9)
+
+
 def test_edge_count_must_be_a_power_of_two(monkeypatch):
     monkeypatch.setattr(oscillator, "EDGES", 6)
     with pytest.raises(measure.MeasureError):
         oscillator.edge_counter()
+    with pytest.raises(measure.MeasureError):
+        oscillator.edge_counter(12)
+    with pytest.raises(measure.MeasureError):
+        oscillator.edge_counter(0)
 
 
 def test_integration_method_is_swapped_both_ways():
@@ -68,6 +80,21 @@ def test_deck_without_a_method_fails():
 def test_smaller_step_changes_only_the_largest_step():
     text = ".tran 0.5n 30u 0 2.0n uic\n"
     assert oscillator.smaller_step(text) == ".tran 0.5n 30u 0 1.5n uic\n"
+    assert oscillator.smaller_step(".tran 0.5n 30u 0 4n uic\n") == ".tran 0.5n 30u 0 1.5n uic\n"
+    assert oscillator.smaller_step(".tran 0.5n 30u 0 1n uic\n") == ".tran 0.5n 30u 0 1n uic\n"
+
+
+def test_deck_takes_its_own_edge_count_and_largest_step(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1 method=trap\n.temp 27\n.param vdd=1.2\n")
+    corner = oscillator.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header),
+                                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+    default = oscillator.deck(corner, 64)
+    short = oscillator.deck(corner, 64, edges=4, max_step_ns=4.0)
+    assert "acount3 " in default and "adone [count_q3]" in default
+    assert "acount3 " not in short and "adone [count_q2]" in short
+    assert f" 0 {oscillator.MAX_STEP_NS}n uic" in default and " 0 4.0n uic" in short
 
 
 def test_smaller_step_without_a_largest_step_fails():

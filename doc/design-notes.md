@@ -245,3 +245,85 @@ The supply current of 304 uA at ff_hot_low is over 300 uA, but the limit holds a
 - Failure: at fs the decision-path bench found no operating point for its ac step ('timestep too
   small', node en). Not fixed: listed as crossing_fs_delay in signoff/pending. The oscillator runs
   at fs (bench supply, bench startup).
+
+## 13 Integrator headroom at the slow corner
+
+In the CI run of commit c1b5256 (pc_ota extracted) the least Vds - Vdsat at slow in 40 samples
+was 40.8 mV, at the PMOS cascode xm_pcas_p at outp's high extreme, with the NMOS cascode xm_ncas_n
+at outn's low extreme close behind. Dev runs on the schematic (open-loop DC decks of pc_ota biased by
+pc_vi and pc_thr, nominal) found two causes. outp's window is held by the comparator's taps around
+vcmo, and outn is the mirror of outp about the output common mode, so the PMOS cascode's margin at
+the high extreme depends on the folding node against vcmo, and the NMOS cascode's on the common mode.
+
+- Failure: with a flat string current the folding node sat so low at cold that at the high extreme
+  the PMOS cascode kept about 78 mV and the folding source 120 mV, while at 125 C, 1.08 V the folding
+  source binds (57 to 64 mV). Fix: the cascode string got its own diode and carries one flat finger
+  plus one constant-gm finger through its top third of a unit, and the flat finger alone through
+  the other 1.5 units; the boost loads keep a diode of their own on a flat finger, at 7.5 um
+  because xm_pbias_ref runs at a higher Vds than the old string sink did. The folding node rose
+  25 mV at ss, -40 C and 16 mV at tt, and stayed within 5 mV at 125 C.
+- Failure: the output common mode sat 15.5 mV under vcmo at ss, -40 C (10 mV at tt, 2 mV at ff,
+  125 C). The CMFB tail runs at 0.26 V against its diode's 0.35 V, and the folding sources at 0.22 V
+  against their diode loads' 0.49 V, so both give less than their ratio and the CMFB pair unbalances
+  to make it up. Fix: CMFB tail fingers 5.6 um in place of 5.4 um. The common mode now sits 10.3 mV
+  under vcmo at ss, -40 C, 4.3 mV under at tt, and 1.6 to 5.7 mV over at 125 C, where both
+  shortfalls are smaller.
+- Failure (tried and dropped): PMOS cascodes on the CMFB loads, at the folding node's level, brought
+  the error to 7.5 mV at slow, but a cascoded diode needs Vsg of the load above the sum of two Vdsat.
+  At 125 C that is 0.33 to 0.39 V against 0.36 V, and the cascodes left saturation at ff (review
+  finding T2, bench stab at fast: 2 devices out of saturation).
+- Failure (tried and dropped): the constant-gm share first came from five 5.4u/1u fingers in
+  series. The lower fingers of a stack run in triode, and bench headroom counts every conducting
+  OTA device: -92 mV (T1). A single finger at W/5 or at L = 5 um did not hold its ratio
+  (narrow-width and reverse short-channel effects), hence the tap at a third of a unit. A first
+  version of that tap fed the boost loads from the same diode and moved 25 mV of margin from the
+  NMOS cascode to the sink at 125 C.
+- Failure (bench): with the new bias two of 40 extracted samples had an OTA input offset beyond
+  10 mV, the edge of the open-loop sweep, and bench headroom found no point at the swing extreme.
+  The OTA offset reaches 9 mV in the earlier runs too (integrator offset is removed by the reversal).
+  Fix: the sweep spans +-30 mV.
+- Not fixed: a higher vcmo (replica diode 0.33 um) would balance the two cascodes at slow but takes
+  the PMOS cascode at ss, 125 C, 1.08 V, wcs from 25 to 5 mV; a replica at 0.30/0.5 um raised vcmo at
+  cold and lowered it at 125 C, but took the NMOS cascode at ff, 125 C, 1.32 V to 24 mV.
+
+The table gives the least margin of each pair of devices over both swing extremes, nominal, from
+open-loop DC decks with outp at vcmo +- 60 mV and outn its mirror about the common mode (dev runs,
+schematic), for the OTA of commit c1b5256 and this one.
+
+| corner | common mode - vcmo (mV) | folding source | PMOS cascode | NMOS cascode | sink |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.08 V, wcs (slow) | -14.2 / -10.3 | 120 / 95 | 71 / 95 | 75 / 80 | 262 / 265 |
+| tt, 27 C, 1.2 V | -9.3 / -4.3 | 122 / 106 | 186 / 202 | 54 / 61 | 169 / 171 |
+| ff, 125 C, 1.32 V, bcs (fast) | -2.1 / +5.7 | 95 / 99 | 293 / 277 | 38 / 42 | 42 / 43 |
+| tt, 125 C, 1.08 V | -6.3 / +1.6 | 57 / 61 | 54 / 47 | 60 / 70 | 66 / 69 |
+| ff, 125 C, 1.08 V, bcs | -3.5 / +4.4 | 63 / 68 | 86 / 72 | 44 / 49 | 34 / 36 |
+| ss, 125 C, 1.08 V, wcs | -9.1 / -1.3 | 50 / 53 | 19 / 16 | 77 / 90 | 102 / 105 |
+
+The hot corners are not judged by a row. At 125 C the stack is short at each process corner in a
+different device (the PMOS cascode at ss, the sink and NMOS cascode at ff), so no single bias level
+serves them all; they stand in signoff/pending as ota_hot_headroom.
+
+- Failure (of the PDM check): section 10's figures at 125 C (folding source 21 and 9 mV, sink
+  9 mV) came from a check that ran the cascode string at exactly 5 uA and put the folding node 40
+  to 56 mV above where an operating point of the built circuit has it. design/pdm.py now solves
+  each bias finger at its own drain, reads the string from the netlist and measures the unit
+  resistance at the corner; its nodes land within 5 mV of a full operating point at tt and ff,
+  125 C. `make pdm` on this circuit: at tt, 125 C, 1.08 V every role keeps 57 mV or more; at ff,
+  125 C, 1.08 V the NMOS sink keeps 36 mV, the other roles 58 mV or more (diodes aside).
+- Correction to section 10: in the CI run of c1b5256 the NMOS cascode of sample 19 bound at the same
+  (high) extreme as the PMOS cascode of sample 6, outn's low end against outp's high end.
+
+## 14 Bench time
+
+A whole-oscillator transient spends about half its steps before release, where nothing moves and
+the 2 ns largest step sets the pace. On one bracket run (slow, sample 3, code 127, the CI deck of
+commit c1b5256, core extracted) the run took 46.6 s to the eighth edge at 2 ns, 42.2 s at 4 ns,
+31.5 s to the fourth edge and 26.1 s for both, and gave 2.48416, 2.48411, 2.48077 and 2.48077 MHz.
+The periods after the first are within 0.05% of the settled ones in that run and in two others
+(fast sample 7, tt, codes 0 and 127), and three periods from the first edge read within 0.15%.
+Against the tight setting on three points of the slow corner (code 14; 27 C 1.2 V, -40 C
+1.08 V, 125 C 1.32 V; dev runs on the schematic) the 4 ns step moved f by -0.0017%, +0.0013% and
+-0.0022% and t_rec by 0.01 ns. The bracket rows hold codes 0 and 127 about 7% clear of
+4.00 MHz, so bench bracket now stops at the fourth edge with a 4 ns step. Every other bench keeps
+8 edges and 2 ns: drift's rows sit within 0.14% of their limit, and the reversal step and the
+headroom swing read short spikes.
