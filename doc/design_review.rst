@@ -7,16 +7,17 @@ Design review
 =============
 
 The plan and each later change of the architecture were read against the specification by
-reviewers who had no part in them. They worked cases by reading and arithmetic, and in the last
-round by short operating-point and ac runs of single blocks. Four rounds are recorded here: the
-plan (R1 to R10), a second reading of the plan (case S1), the half-period revision (R11 to R15),
-and the circuit change that followed it (R16 to R19). The findings of the first and third rounds
-are stated in full in the project's design review of the plan; this table keeps each failing case
-short.
+reviewers who had no part in them. They worked cases by reading and arithmetic, and in the later
+rounds by operating-point, ac and transient runs. Six rounds are recorded here: the plan (R1 to
+R10), a second reading of the plan (case S1), the half-period revision (R11 to R15), the circuit
+change that followed it (R16 to R19), and two readings of the OTA bias change for headroom at the
+slow corner, one of its first form (T1 to T8) and one of the form built (U1 to U7). The findings
+of the first and third rounds are stated in full in the project's design review of the plan;
+this table keeps each failing case short.
 
 Results name their run. "CI" is the run of ``make check`` on a clean clone recorded in the README
-(section 2), "dev" a single bench run with ``signoff sim signoff/pintail.toml BENCH --corner X``,
-and "crossings" the run of ``make crossings`` in doc/design-notes.md, section 12. Oscillator
+(section 2), "dev" a single bench run with ``signoff sim signoff/pintail.toml BENCH --corner X``
+or a short deck of one block, and "crossings" the run of ``make crossings`` in doc/design-notes.md, section 12. Oscillator
 figures are from the oscillator with pc_ota extracted from its layout and the other blocks as
 schematics, unless they say otherwise.
 
@@ -163,7 +164,9 @@ result.
      - Bench headroom at slow, 40 samples (row headroom_vds); ``make pdm`` at ss, -40 C and at
        tt and ff, 125 C, 1.08 V.
      - CI: 40.8 mV least, 2 of 40 samples under 50 mV at xm_pcas_p (32.5 mV and 9 samples in the first cut); missed, pending. PDM at 125 C, 1.08 V: folding source 21 mV (tt) and 9 mV (ff), NMOS sink
-       9 mV (ff) above Vdsat, under 50 mV; pending as ota_hot_headroom.
+       9 mV (ff) above Vdsat, under 50 mV; pending as ota_hot_headroom. CI (9743d87): 64.7 mV least,
+       met, with a small constant-gm share at the top of the string (T1 to U7); the PDM
+       figures at 125 C were revised (doc/design-notes.md, section 13): sink 36 mV at ff.
    * - R16
      - Longer reversal switches (L = 2 um, about 8 um wide for 25 mV) put 435 to 490 fF on each
        output, against 20 to 36 fF today, more than the smaller bypass saves: t_rec of 9 to
@@ -194,3 +197,116 @@ result.
      - About 25 mV lower: replica diode 0.36 um.
      - Bench headroom at slow, 40 samples; ``make pdm`` at 125 C.
      - CI: 40.8 mV least, 2 of 40 samples under 50 mV at xm_pcas_p (32.5 mV and 9 samples in the first cut); missed, pending. PDM at ff, 125 C: NMOS cascode 85 mV.
+       After the change of T1 to U7, CI (9743d87): 64.7 mV least, met.
+   * - T1
+     - The constant-gm share of the cascode string, carried by five 5.4u/1u fingers in series,
+       keeps four of them in triode: bench headroom -89.6 mV at xm_pbias_gm5 (slow, 2 samples),
+       bench stab 4 devices out of saturation at tt and 6 at fast.
+     - High
+     - One saturated finger on vbn feeds the string's top third of a unit.
+     - Rows headroom_vds and saturation.
+     - CI: saturation row 0 devices at tt, slow and fast; headroom_vds 64.7 mV least in 40
+       samples, met.
+   * - T2
+     - PMOS cascodes on the CMFB loads leave saturation at 125 C: their Vsd is Vsg(load) minus
+       the folding source's Vsd, 0.08 to 0.16 V against a Vdsat of 0.18 V (DC margin -87 mV at
+       ff, 125 C, 1.32 V; bench stab at fast: 2 devices).
+     - High
+     - Cascodes dropped; the CMFB tail fingers go 5.4 to 5.6 um to take up the common-mode error
+       at the binding corner.
+     - Row saturation at every corner; bench headroom at slow.
+     - CI: saturation row 0 devices at every corner. Dev (DC, nominal): common mode 10.3 mV
+       under vcmo at slow, 15.5 mV before.
+   * - T3
+     - The series stack carried 0.81 to 1.03 of a fifth of a constant-gm finger, not a fifth.
+     - Medium
+     - The stack is gone (T1).
+     - None needed.
+     - Closed with T1.
+   * - T4
+     - The folding node's shift at 125 C holds within 4 mV only at 1.08 V (5.5 to 8.9 mV at
+       1.32 V), and at ss, 125 C, 1.08 V, wcs the PMOS cascode binds: 28.2 to 24.8 mV.
+     - Medium
+     - Not fixed: at 125 C each process corner binds in another device; recorded in
+       ota_hot_headroom.
+     - DC margins at six corners (doc/design-notes.md, section 13); ``make pdm`` at 125 C.
+     - Dev (DC): PMOS cascode at ss, 125 C, 1.08 V, wcs 19 mV before, 16 mV after; ``make
+       pdm``: NMOS sink 36 mV at ff, 125 C. Pending as ota_hot_headroom.
+   * - T5
+     - The widened string diode (10.3 um) did not keep vbp_diode's level: boost-load current
+       -7.5% at slow.
+     - Low
+     - The boost loads got their own diode on a flat finger; loads 7.5 um.
+     - Bench stab's saturation row; DC sink margin.
+     - Dev (DC): sink 262 to 265 mV at slow, 34 to 36 mV at ff, 125 C, 1.08 V. CI:
+       saturation row met.
+   * - T6
+     - The integrator lag grows 0.16 to 0.22 ns at 125 C with the change (fast, 125 C, 1.08 V:
+       3.88 to 4.10 ns); f moves at most 0.03% at fixed codes.
+     - Low
+     - None; the lag is a fixed share the trim takes out, and drift holds.
+     - Bench drift's t_rec and the drift row at every corner.
+     - CI: t_rec 5.16, 5.63 and 4.61 ns at the trim point (5.05, 5.58 and 4.45 ns before);
+       drift 1.05, 1.35 and 0.81%, met.
+   * - T7
+     - A headroom run was made on a later form of the circuit than the one under review.
+     - Process
+     - Each figure in doc/design-notes.md, section 13, names the netlist that made it; stab
+       and headroom ran on the same netlist.
+     - None.
+     - Recorded.
+   * - T8
+     - The drawn core followed another form of the circuit than the one under review.
+     - Process
+     - The layout follows ip/pc_ota.spice as submitted.
+     - LVS in signoff/ota.toml.
+     - CI: 83 devices and 12 ports match.
+   * - U1
+     - At ss, 125 C, 1.08 V, wcs the PMOS cascode binds, and both parts of the change take margin
+       from it: 28 to 18 mV nominal at vod = +120 mV; in 40 DC mismatch seeds at +140 mV, 12
+       under 0 mV (least -16.5 mV) against 4 before.
+     - Medium
+     - Not fixed: the same string and tail serve slow, where the row is judged. Recorded in
+       ota_hot_headroom with its figures.
+     - DC margins at six corners (doc/design-notes.md, section 13).
+     - Dev (DC): 19 to 16 mV nominal. Pending (ota_hot_headroom).
+   * - U2
+     - The comment claimed the folding node stays within 5 mV at 125 C "where the folding
+       source binds"; at ss, 125 C the PMOS cascode binds.
+     - Low
+     - Comment corrected.
+     - Reading ip/pc_ota.spice.
+     - Corrected.
+   * - U3
+     - The CMFB tail comment gave the folding sources' Vds as 0.22 V (0.20 V with the change)
+       and "within 6 mV of vcmo at 125 C" (+6.5 mV at ff, 125 C, 1.32 V, wcs).
+     - Low
+     - Comment corrected.
+     - Reading ip/pc_ota.spice.
+     - Corrected.
+   * - U4
+     - The string's copies carry 1.15 to 1.43 times their diodes' currents, not one finger each.
+     - Low
+     - Comment corrected; the folding-node shift was read off simulation.
+     - Reading ip/pc_ota.spice.
+     - Corrected.
+   * - U5
+     - The 7.5 um boost loads do not restore the old load current (+6.9% at slow), and the
+       comment ended mid-sentence.
+     - Low
+     - Comment corrected to say what the width does (the sink and NMOS cascode split at ff,
+       125 C).
+     - DC margins at ff, 125 C.
+     - Corrected.
+   * - U6
+     - Supply current rises about 15 uA at typical; the cascode bias takes about 24.5 uA.
+     - Low
+     - None: 300 uA holds at typical.
+     - Row idd.
+     - CI: 221.3 uA at typical (206.1 uA before), met.
+   * - U7
+     - The design notes described an earlier form of the change.
+     - Process
+     - Section 13 rewritten for the change as built, each figure with its run.
+     - Reading doc/design-notes.md.
+     - Rewritten.

@@ -21,8 +21,9 @@ The half period is therefore T/2 = dV/S + t_over + t_rec: the string's step over
 the integrator's lag after each reversal. A 7-bit binary cap_cmim array on each side trims C.
 
 The OTA's input pair, sinks and CMFB run on a constant-gm current (igm, from a cascoded beta
-multiplier on the composite unit), so the lag C_L/gm tracks R*C and is trimmed out with it; only
-its PMOS cascode bias stays on the flat current. The comparator runs on the same constant-gm cell.
+multiplier on the composite unit), so the lag C_L/gm tracks R*C and is trimmed out with it. Its
+PMOS cascode bias runs on the flat current, with a small constant-gm share that lifts the folding
+node at cold, where the 1.08 V stack is shortest. The comparator runs on the same constant-gm cell.
 The composite's share leaves it about +60 ppm/K, which cancels the rise of frequency with
 temperature that the decision delay leaves.
 
@@ -62,50 +63,51 @@ clk has no runt pulse.
 
 ## 2 Results
 
-The figures below are from the CI run of `make check` on a clean clone of commit a6be845 on
-2026-12-25 (33.9 min on 8 cores; `signoff run signoff/ota.toml` SIGNOFF PASS, `signoff run
-signoff/pintail.toml` with every failed row except headroom_vds on the pending list, which has
-been added since; later commits change only the pending list and the documents). In every
-oscillator bench pc_ota is the netlist that Magic extracted from its layout (capacitance only,
-614 fF of wiring) and the other blocks are schematics with estimated wire loads; the netlist
-column of signoff's values.csv still says "schematic" for these rows. The locked limits are the
-specification's; rows marked "own" are the project's design targets from the reviews.
+The figures below are from the CI run of `make check` on a clean clone of commit 9743d87 on
+2026-12-25 (29.2 min on 8 cores; `signoff run signoff/ota.toml` SIGNOFF PASS, `signoff run
+signoff/pintail.toml` SIGNOFF OPEN with every failed row on the pending list; later commits change
+only the pending list's figures and the documents). In every oscillator bench pc_ota is the netlist
+that Magic extracted from its layout (capacitance only, 661 fF of wiring) and the other blocks are
+schematics with estimated wire loads; the netlist column of signoff's values.csv still says
+"schematic" for these rows. The locked limits are the specification's; rows marked "own" are the
+project's design targets from the reviews.
 
 The table lists the main rows at the three corners (tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V,
 wcs passives; fast: ff, 125 C, 1.32 V, bcs passives).
 
 | row | limit | tt | slow | fast | view | status |
 |---|---|---|---|---|---|---|
-| trim code at 27 C, 1.2 V | | 51 | 14 | 104 | extracted core | |
-| trimmed frequency (MHz) | | 4.0093 | 3.9901 | 3.9959 | extracted core | |
-| trimmed_tt: error at the nearest code | 0.5% | 0.23% | | | extracted core | met |
-| drift over -40 to 125 C, 1.08 to 1.32 V | 1.5% | 1.07% | 1.36% | 0.82% | extracted core | met |
-| accuracy: error from 4.00 MHz over the same | 2% | 0.84% | 1.60% | 0.93% | extracted core | met |
-| stretch: drift | 0.75% | 1.07% | 1.36% | 0.82% | extracted core | missed (stretch) |
-| f at code 0, 27 C, 1.2 V (MHz) | 4.00 or more | 5.204 | 4.319 | 6.380 | extracted core | met |
-| f at code 127, 27 C, 1.2 V (MHz) | 4.00 or less | 3.010 | 2.491 | 3.703 | extracted core | met |
-| f at code 0, 40 mismatch samples, least (MHz) | 4.00 or more | | 4.253 | 6.291 | extracted core | met |
-| f at code 127, 40 mismatch samples, most (MHz) | 4.00 or less | | 2.519 | 3.747 | extracted core | met |
+| trim code at 27 C, 1.2 V | | 52 | 14 | 104 | extracted core | |
+| trimmed frequency (MHz) | | 3.9904 | 3.9906 | 3.9967 | extracted core | |
+| trimmed_tt: error at the nearest code | 0.5% | 0.24% | | | extracted core | met |
+| drift over -40 to 125 C, 1.08 to 1.32 V | 1.5% | 1.05% | 1.35% | 0.81% | extracted core | met |
+| accuracy: error from 4.00 MHz over the same | 2% | 1.29% | 1.59% | 0.89% | extracted core | met |
+| stretch: drift | 0.75% | 1.05% | 1.35% | 0.81% | extracted core | missed (stretch) |
+| f at code 0, 27 C, 1.2 V (MHz) | 4.00 or more | 5.205 | 4.320 | 6.380 | extracted core | met |
+| f at code 127, 27 C, 1.2 V (MHz) | 4.00 or less | 3.009 | 2.486 | 3.701 | extracted core | met |
+| f at code 0, 40 mismatch samples, least (MHz) | 4.00 or more | | 4.232 | 6.266 | extracted core | met |
+| f at code 127, 40 mismatch samples, most (MHz) | 4.00 or less | | 2.533 | 3.768 | extracted core | met |
 | trim steps 0-1 to 63-64 | more than 0, at most 0.8% | 0.554% to 0.689% | | | extracted core | met |
-| headroom: least Vds - Vdsat, 40 samples | 50 mV | | 40.8 mV (2 samples under 50) | | extracted core | missed, pending |
-| headroom: OTA DC gain, 40 samples | 50 dB | | 50.95 dB | | extracted core | met |
+| headroom: least Vds - Vdsat, 40 samples | 50 mV | | 64.7 mV | | extracted core | met |
+| headroom: OTA DC gain, 40 samples | 50 dB | | 51.54 dB | | extracted core | met |
 | headroom: cycles in 2 us, 40 samples | 4 | | 5 | | extracted core | met |
 | stretch: cycles at 1.0 V, slow, 27 C | 4 | | 5 | | extracted core | met |
-| integrator phase margin, codes 0 and 127 | 55 deg | 88.0 | 88.3 | 88.0 | extracted core | met |
-| CMFB phase margin | 45 deg | 79.9 | 96.2 | 84.1 | extracted core | met |
-| input servo phase margin | 45 deg | 94.0 | 97.6 | 91.3 | extracted core | met |
+| integrator phase margin, codes 0 and 127 | 55 deg | 88.1 | 88.3 | 88.0 | extracted core | met |
+| CMFB phase margin | 45 deg | 79.2 | 95.7 | 83.2 | extracted core | met |
+| input servo phase margin | 45 deg | 93.7 | 97.8 | 91.2 | extracted core | met |
 | V-to-I phase margin | 45 deg | 68.2 | 67.2 | 71.1 | extracted core | met |
-| first edge after en (us) | 10 | 4.03 | 4.87 | 3.35 | extracted core | met |
-| first edge after a 2 us supply ramp (us) | 10 | 3.34 | 4.39 | 2.40 | extracted core | met |
-| supply current, code 64 (uA) | 300 | 206.1 | | | extracted core | met |
+| OTA and bias devices out of saturation | 0 | 0 | 0 | 0 | extracted core | met |
+| first edge after en (us) | 10 | 4.02 | 4.87 | 3.34 | extracted core | met |
+| first edge after a 2 us supply ramp (us) | 10 | 3.33 | 4.38 | 2.40 | extracted core | met |
+| supply current, code 64 (uA) | 300 | 221.3 | | | extracted core | met |
 | own: clk edges before run, runt pulses | 0 | 0, 0 | 0, 0 | 0, 0 | extracted core | met |
 | own: extra decisions, oscillator and decision path | 0 | 0, 0 | 0, 0 | 0, 0 | extracted core; schematic | met |
-| own: outp step at a reversal (mV) | 1 | 0.77 | 1.90 | 0.29 | extracted core | missed, pending |
+| own: outp step at a reversal (mV) | 1 | 0.80 | 1.93 | 0.40 | extracted core | missed, pending |
 | own: decision delay t_d (ns) | 2 | 4.87 | 5.63 | 4.62 | schematic | missed, pending |
 | own: t_d, analog and CMOS parts (ns) | CMOS 0.5 | 4.11, 1.23 | 4.28, 1.65 | 4.01, 0.89 | schematic | missed, pending |
 | own: t_d spread over -40 to 125 C (ns) | 0.2 | 1.02 | 1.23 | 0.94 | schematic | missed, pending |
-| own: integrator lag t_rec at the trim point (ns) | 3 | 5.05 | 5.58 | 4.45 | extracted core | missed, pending |
-| own: change of t_rec, of t_over over the nine points | 0.3% | 0.55%, 0.83% | 0.56%, 1.43% | 0.50%, 0.59% | extracted core | missed, pending |
+| own: integrator lag t_rec at the trim point (ns) | 3 | 5.16 | 5.63 | 4.61 | extracted core | missed, pending |
+| own: change of t_rec, of t_over over the nine points | 0.3% | 0.59%, 0.87% | 0.60%, 1.46% | 0.53%, 0.65% | extracted core | missed, pending |
 | own: f change with OTA tail at 0.8 and 1.2 times | 0.1% | 0.93% | | | extracted core | missed, pending |
 
 The drawn core is signed off alone in `signoff/ota.toml` (kind analog).
@@ -113,18 +115,19 @@ The drawn core is signed off alone in `signoff/ota.toml` (kind analog).
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (antenna and density rules not run) |
-| LVS, Magic and netgen | 63 devices and 12 ports match |
-| area | 9334 um2 (about 173 x 54 um) |
-| own: open-loop gain, CMFB closed, extracted (row ota_gain, 45 dB) | 51.8 dB (tt), 52.6 dB (slow), 48.6 dB (fast) |
-| layout/rules.py: LU.b, worst distance from a tie | 5.9 um, no violation |
+| LVS, Magic and netgen | 83 devices and 12 ports match |
+| area | 9767 um2 (about 181 x 54 um) |
+| own: open-loop gain, CMFB closed, extracted (row ota_gain, 45 dB) | 51.8 dB (tt), 52.4 dB (slow), 48.7 dB (fast) |
+| layout/rules.py: LU.b, worst distance from a tie | 6.4 um, no violation |
 | layout/rules.py: wide-metal spacing | no violation |
-| planted faults | layout_missing_via fails LVS; cmfb_bypass fails pm_cmfb (-4.4 deg at fast) |
+| planted faults | layout_missing_via fails LVS; cmfb_bypass fails pm_cmfb (-6.2 deg at fast) |
 
-At code 46, tt, 27 C, 1.2 V the oscillator gives 4.1157 MHz with the schematic pc_ota and
-4.1014 MHz with the extracted one (-0.35%, a dev run of the same deck). The half period at the
-trim point splits into dV/S, t_over and t_rec as 108.86, 10.80 and 5.05 ns (tt), 107.50, 12.23
-and 5.58 ns (slow), and 111.35, 9.32 and 4.45 ns (fast). The worst point of every corner is at
-1.08 V; doc/design-notes.md, section 9, gives its split.
+At code 46, tt, 27 C, 1.2 V the oscillator gives 4.1163 MHz with the schematic pc_ota and
+4.1020 MHz with the one extracted in that run (-0.35%, a dev run of the same deck). The half period at the trim point splits into dV/S, t_over and t_rec as 109.41,
+10.74 and 5.16 ns (tt), 107.50, 12.16 and 5.63 ns (slow), and 111.33, 9.16 and 4.61 ns (fast).
+The worst point of each corner changes f by -1.05% (tt, -40 C, 1.08 V), -1.35% (slow, -40 C,
+1.08 V) and -0.81% (fast, 125 C, 1.08 V); in % of the half period, dV/S moves -0.10, -0.12 and
++0.46, t_over +0.87, +1.46 and -0.17, and t_rec +0.29, +0.04 and +0.52 there.
 
 The model, the trim search, its flow and the datasheet are not built; `signoff/pending` lists
 them with every unmet row.
@@ -136,21 +139,22 @@ over temperature and supply at each corner, against the 4.00 MHz +- 2% band.
 
 The table gives each bench's span in that run, from the times of its run folders. The benches
 overlap and share the 8 cores; each whole-oscillator transient takes about 1 minute of one core.
-The run took 33.9 minutes against the 30 minutes aimed at. bracket's 83 runs hold most of it, and
-no bench time was cut in this release.
+The run took 29.2 minutes. Bench bracket stops at the fourth clk edge with a 4 ns largest step
+(about 0.55 of the time it took; doc/design-notes.md, section 14); every other bench runs as
+before.
 
 | bench | runs (corners and samples) | from (min) | to (min) | span (min) |
 |---|---|---|---|---|
-| drift | 3 (13 transients each) | 0.0 | 7.2 | 7.2 |
-| bracket | 83 (2 transients each) | 0.0 | 20.1 | 20.0 |
-| steps | 1 (13 transients) | 18.8 | 24.3 | 5.5 |
-| headroom | 41 | 19.0 | 28.1 | 9.1 |
-| stab | 3 | 26.8 | 27.9 | 1.1 |
-| startup | 3 (4 transients each) | 27.2 | 32.8 | 5.7 |
-| supply | 1 | 27.5 | 28.7 | 1.3 |
-| delay | 3 (9 points each) | 27.6 | 31.4 | 3.9 |
-| tail | 1 (3 transients) | 28.1 | 31.8 | 3.7 |
-| faults (cmfb_bypass: stab at 3 corners) | 1 | 32.8 | 33.6 | 0.8 |
+| drift | 3 (13 transients each) | 0.0 | 8.2 | 8.2 |
+| bracket | 83 (2 transients each) | 0.0 | 14.2 | 14.2 |
+| steps | 1 (13 transients) | 13.3 | 19.2 | 6.0 |
+| headroom | 41 | 13.7 | 23.3 | 9.6 |
+| stab | 3 | 21.9 | 22.9 | 1.0 |
+| supply | 1 | 22.9 | 24.3 | 1.4 |
+| startup | 3 (4 transients each) | 22.7 | 28.1 | 5.5 |
+| delay | 3 (9 points each) | 23.1 | 26.8 | 3.7 |
+| tail | 1 (3 transients) | 23.3 | 26.7 | 3.4 |
+| faults (cmfb_bypass: stab at 3 corners) | 1 | 28.1 | 28.8 | 0.7 |
 
 ## 3 Use
 

@@ -286,6 +286,12 @@ the high extreme depends on the folding node against vcmo, and the NMOS cascode'
   the PMOS cascode at ss, 125 C, 1.08 V, wcs from 25 to 5 mV; a replica at 0.30/0.5 um raised vcmo at
   cold and lowered it at 125 C, but took the NMOS cascode at ff, 125 C, 1.32 V to 24 mV.
 
+Bench headroom at slow, 40 samples: 44.4 mV least with the string change alone and 55.8 mV with
+both changes on the schematic (dev runs), 64.7 mV with both and the core extracted (a dev run and the
+CI run of commit 9743d87; the mismatch draws differ between the two netlists). The row is met. In the
+same CI run drift is 1.05% (tt), 1.35% (slow) and 0.81% (fast), and the saturation row holds at
+every corner.
+
 The table gives the least margin of each pair of devices over both swing extremes, nominal, from
 open-loop DC decks with outp at vcmo +- 60 mV and outn its mirror about the common mode (dev runs,
 schematic), for the OTA of commit c1b5256 and this one.
