@@ -29,6 +29,15 @@ def counted_deck(en_at=EN_AT, edges=None):
     return "\n".join(lines) + "\n"
 
 
+def typical_corner(folder):
+    """A corner as signoff would set it at tt, 27 C, 1.2 V, with its header in folder."""
+    header = folder / "header.spice"
+    header.write_text(".option seed=1 method=trap\n.temp 27\n.param vdd=1.2\n")
+    return oscillator.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header),
+                              "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                              "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+
+
 def test_run_ends_at_the_eighth_rising_edge_after_en(tmp_path):
     spice.run(counted_deck(), tmp_path)
     times, clk = measure.read_columns(tmp_path / "clk.txt", 1)
@@ -85,11 +94,7 @@ def test_smaller_step_changes_only_the_largest_step():
 
 
 def test_deck_takes_its_own_edge_count_and_largest_step(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".option seed=1 method=trap\n.temp 27\n.param vdd=1.2\n")
-    corner = oscillator.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header),
-                                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+    corner = typical_corner(tmp_path)
     default = oscillator.deck(corner, 64)
     short = oscillator.deck(corner, 64, edges=4, max_step_ns=4.0)
     assert "acount3 " in default and "adone [count_q3]" in default
@@ -103,11 +108,7 @@ def test_smaller_step_without_a_largest_step_fails():
 
 
 def test_only_a_run_without_a_stop_time_is_counted(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".option seed=1 method=trap\n.temp 27\n.param vdd=1.2\n")
-    corner = oscillator.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header),
-                                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
+    corner = typical_corner(tmp_path)
     assert "edges_done" in oscillator.deck(corner, 64)
     timed = oscillator.deck(corner, 64, stop_us=oscillator.GUARD_US)
     assert "edges_done" not in timed and f"{oscillator.GUARD_US}u" in timed
