@@ -80,8 +80,9 @@ def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=No
     starts at 0 V (uic), the supply ramps up in POWER_UP with en low, en rises
     at EN_RISE, and the run stops at the EDGES-th clk rising edge (or the
     edges-th, at a largest step of max_step_ns); with stop_us it runs to that
-    time instead.  supply and enable take PWL pairs (time s, volts).  initial maps nets to volts held while an operating
-    point is found (.ic), in place of the start from 0 V."""
+    time instead.  supply and enable take PWL pairs (time s, volts).  initial
+    maps nets to volts held while an operating point is found (.ic), in place
+    of the start from 0 V."""
     vdd = corner.vdd if vdd is None else vdd
     counted = stop_us is None
     if counted:
@@ -131,10 +132,10 @@ def other_method(text):
 
 def edge_counter(edges=None):
     """XSPICE ripple counter on clk, held reset while en is low, that raises
-    edges_done at the EDGES-th (or edges-th) rising edge.  It decides only when the run
-    stops, with one ngspice stop and no resume (a resume after a stop near a fast edge can fail with
-    'timestep too small'); it drives nothing of the macro, and its bridge
-    input draws no current from clk."""
+    edges_done at the EDGES-th (or edges-th) rising edge.  It decides only
+    when the run stops, with one ngspice stop and no resume (a resume after a
+    stop near a fast edge can fail with 'timestep too small'); it drives
+    nothing of the macro, and its bridge input draws no current from clk."""
     # bit k of a ripple counter first rises at count 2**k
     edges = EDGES if edges is None else edges
     stages = edges.bit_length()

@@ -361,9 +361,11 @@ def fixed_fingers(role, width):
     return role.count if role.unit is None and role.count > 1 else fingers(width)
 
 
-def settle_nodes(found):
-    """Take the new bias-network nodes; return the largest move."""
-    moved = max(abs(value - nodes[name]) for name, value in found.items())
+def settle_nodes(found, present=None):
+    """Take the new bias-network nodes; return the largest move from present
+    (the nodes themselves unless given)."""
+    present = nodes if present is None else present
+    moved = max(abs(value - present[name]) for name, value in found.items())
     nodes.update(found)
     return moved
 
@@ -863,8 +865,7 @@ def settle(found):
     """Take the new potentials; return the largest move from the present ones."""
     global FOLD, SINK, TAIL, CMFB_TAIL, CM_LO
     present = dict(nodes, fold=FOLD, sink=SINK, tail=TAIL, cmfb_tail=CMFB_TAIL, cm_lo=CM_LO)
-    moved = max(abs(value - present[name]) for name, value in found.items())
-    nodes.update(found)
+    moved = settle_nodes(found, present)
     FOLD, SINK, TAIL, CMFB_TAIL, CM_LO = (found[name] for name in
                                           ("fold", "sink", "tail", "cmfb_tail", "cm_lo"))
     return moved
