@@ -146,7 +146,7 @@ def levels_deck(corner, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
-def legs(levels):
+def legs(levels, slopes=SLOPES):
     """The outp target from its bottom turnaround: (start, stop, slope,
     measured) of each leg; rising legs have a positive slope, and the last
     triangle at each slope is measured."""
@@ -154,7 +154,7 @@ def legs(levels):
     high = levels["tap_hi"] + BEYOND
     span = high - low
     found, time = [], HOLD
-    for slope in SLOPES:
+    for slope in slopes:
         for triangle in range(TRIANGLES):
             for signed in (slope, -slope):
                 found.append((time, time + span / slope, signed, triangle == TRIANGLES - 1))
@@ -162,11 +162,11 @@ def legs(levels):
     return low, high, found
 
 
-def ramp_pwl(levels, lead):
+def ramp_pwl(levels, lead, slopes=SLOPES):
     """Turnaround points of the target, each leg raised by lead times its
     slope.  With lead = tau this is the source, which outp behind R_s and
     C(64) follows from each turnaround on."""
-    low, high, found = legs(levels)
+    low, high, found = legs(levels, slopes)
     points = [(0.0, low), (found[0][0], low)]
     for start, stop, slope, _ in found:
         base = low if slope > 0 else high
@@ -177,8 +177,8 @@ def ramp_pwl(levels, lead):
     return points
 
 
-def ramp_deck(corner, temp, vdd, levels):
-    points = ramp_pwl(levels, levels["tau"])
+def ramp_deck(corner, temp, vdd, levels, slopes=SLOPES):
+    points = ramp_pwl(levels, levels["tau"], slopes)
     lines = cells(corner, temp, vdd, levels, oscillator.pwl(points))
     vectors = " ".join(f"v({name})" for name in OUTPUTS)
     lines += [f".save {vectors}",
@@ -216,12 +216,12 @@ def leg_edge(times, values, vdd, start, stop, direction, name):
     return edges[:1]
 
 
-def delays_at(waves, levels, vdd, temp):
+def delays_at(waves, levels, vdd, temp, slopes=SLOPES):
     """{(slope, direction): (t_d, t_rev, measured slope, analog part, CMOS part)}
     of the last triangle at each slope, and the q edges in every leg."""
     times, outp, vth, q, gate_a, gate_b, node = waves
     where = f"{temp:g} C, {vdd:g} V"
-    _, _, found = legs(levels)
+    _, _, found = legs(levels, slopes)
     result, counts = {}, []
     for start, stop, slope, measured in found:
         direction = "rise" if slope > 0 else "fall"
@@ -249,15 +249,15 @@ def delays_at(waves, levels, vdd, temp):
     return result, counts
 
 
-def run_point(corner, temp, vdd):
+def run_point(corner, temp, vdd, slopes=SLOPES):
     """Levels, then the ramps, at one temperature and supply in a folder of its own."""
     folder = corner.folder / f"t{temp:g}_v{vdd:g}"
     output = oscillator.spice.run(levels_deck(corner, temp, vdd), folder / "levels")
     levels = read_levels(output)
     check_levels(levels, vdd, temp)
-    oscillator.spice.run(ramp_deck(corner, temp, vdd, levels), folder / "ramp")
+    oscillator.spice.run(ramp_deck(corner, temp, vdd, levels, slopes), folder / "ramp")
     waves = measure.read_columns(folder / "ramp" / "ramp.txt", len(OUTPUTS))
-    return (levels,) + delays_at(waves, levels, vdd, temp)
+    return (levels,) + delays_at(waves, levels, vdd, temp, slopes)
 
 
 def main():

@@ -8,10 +8,12 @@ Design review
 
 The plan and each later change of the architecture were read against the specification by
 reviewers who had no part in them. They worked cases by reading and arithmetic, and in the later
-rounds by operating-point, ac and transient runs. Six rounds are recorded here: the plan (R1 to
+rounds by operating-point, ac and transient runs. Seven rounds are recorded here: the plan (R1 to
 R10), a second reading of the plan (case S1), the half-period revision (R11 to R15), the circuit
-change that followed it (R16 to R19), and two readings of the OTA bias change for headroom at the
-slow corner, one of its first form (T1 to T8) and one of the form built (U1 to U7). The findings
+change that followed it (R16 to R19), two readings of the OTA bias change for headroom at the
+slow corner, one of its first form (T1 to T8) and one of the form built (U1 to U7), and a reading
+of the model, the trim search and its flow (V1 to V11), with sequence benches of the search on
+the model in Icarus. The findings
 of the first and third rounds are stated in full in the project's design review of the plan;
 this table keeps each failing case short.
 
@@ -310,3 +312,80 @@ result.
      - Section 13 rewritten for the change as built, each figure with its run.
      - Reading doc/design-notes.md.
      - Rewritten.
+   * - V1
+     - A 100 ns pulse on win in the gap after the first window is counted as a window of one clk edge:
+       the search clears bit 5 and ends on code 31, 4.0% off, with no flag.
+     - Medium
+     - pc_search drops a window shorter than a quarter of the target (500 counts) and waits for the
+       next one at the same code.
+     - Sequence bench of the review, case 1, on rtl/pc_search.sv and the model (dev); search_tb.
+     - Code 40 with count 2000, the nearest code (dev); search_tb {{SEARCH_TB}}.
+   * - V2
+     - en low for 20 us inside a window: the count reads 1969 against 2068, and the search returns
+       code 32 (3.5% off) with no flag.
+     - Medium
+     - None in the logic: clk stops with en. The trim procedure requires en high through the search
+       and rejects a part whose count lies more than 20 counts from 2000.
+     - Sequence bench of the review, case 2 (dev); doc/datasheet.md, section 7.
+     - Code 32 with count 1971 (dev): rejected by the 20-count rule.
+   * - V3
+     - start raised 400 ns after rst_n rises, or a 50 ns start pulse, starts no search: rst_n's
+       synchroniser still holds the logic in reset.
+     - Medium
+     - The trim procedure gives the timing: start at least 2 us after rst_n rises and high for at
+       least 1 us.
+     - doc/datasheet.md, section 7; search_tb starts each case 1 us or more after reset.
+     - Written down.
+   * - V4
+     - signoff/pintail.toml had no bench search_tb and no fault entry for the planted search bug.
+     - Medium
+     - Bench search_tb and the fault search_last_code added.
+     - CI: rows search_bench and search_reset, fault search_last_code.
+     - {{V4}}
+   * - V5
+     - The planted mirror fault (six fingers on ithr) stopped the model bench: its current check
+       allowed 10% between I_thr and I.
+     - Medium
+     - The check allows 50%, a broken bias, so that a mirror slip shows in the model's I_thr.
+     - Unit tests of benches/model_params.py; CI fault ithr_mirror (bracket_top).
+     - {{V5}}
+   * - V6
+     - The flow's clock was 200 ns, but the search runs at code 0 after reset, up to 6.41 MHz (156 ns)
+       at fast.
+     - Low
+     - 150 ns clock.
+     - CI: bench flow, rows flow_slack_slow and flow_slack_fast.
+     - {{V6}}
+   * - V7
+     - The model called its slope term the integrator's gain error 1/A, but finite OTA gain would make
+       the ramp slower than I/C, not faster.
+     - Low
+     - Named the slope error g, measured, with its cause left open (doc/design-notes.md, section 15).
+     - Reading model/pc_model.sv and the datasheet.
+     - Corrected.
+   * - V8
+     - The model's first edge came a whole half period after run; on transistors it comes 8 to 60 ns
+       after run.
+     - Low
+     - The first ramp runs half the step: (dV/2)/S + t_d + t_rec.
+     - Model trace at code 52, tt parameters (dev).
+     - First edge 65 ns after run.
+   * - V9
+     - The model bench kept the last of two search lines, and a garbled number raised outside its
+       handler.
+     - Low
+     - Repeated lines and unread numbers fail as measurement errors.
+     - tests/test_model.py.
+     - Tests pass.
+   * - V10
+     - The dev figures of err_pct at tt and fast came from a bench that averaged the first period.
+     - Low
+     - Figures taken again from the CI run.
+     - CI: row model_agree.
+     - {{V10}}
+   * - V11
+     - The datasheet read the flags as a 0.5% limit and gave 3.7 ms for 8 windows.
+     - Low
+     - Flags described as the end codes' counts; 3.54 ms for 7 windows, 4.04 ms for 8.
+     - Reading doc/datasheet.md.
+     - Corrected.

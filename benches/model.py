@@ -1,0 +1,212 @@
+# ----------------------------------------------------------------------------
+# model.py  real-number model against the transistors
+# ----------------------------------------------------------------------------
+"""Command bench 'model' of signoff/pintail.toml.
+
+The model's parameters come from the block benches of model_params.py, run
+here at the corner's own temperature and supply.  The whole oscillator then
+runs on transistors at codes 0, 64 and 127 at the same point, and the model
+(model/pc_model.sv, in Icarus) at every code.  err_pct is the largest
+difference of the two at those codes.  At slow and fast the block benches
+run again at 27 C and 1.2 V, where the trim search (rtl/pc_search.sv) runs
+on the model; search_miss is the distance from its code to the model's
+nearest code.
+"""
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+import measure
+import model_params
+import netlist
+import oscillator
+
+CODES = (0, 64, 127)
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
+WORKERS = 2
+# As bench bracket, four edges at a 4 ns largest step, but only the last two
+# periods count: at slow, -40 C, 1.08 V the first period after release runs
+# 10% long.
+EDGES = 4
+SETTLED_PERIODS = 2
+MAX_STEP_NS = 4.0
+# tester window of the trim search, and its count target at 4.00 MHz
+WINDOW_S = 500e-6
+TARGET_COUNT = 2000
+RUN_LEVEL = 0.5            # share of vdd where run counts as released
+STARTUP_CODE = 64          # as bench startup
+TB_SOURCES = ("benches/model_tb.sv", "model/pc_model.sv", "rtl/pc_search.sv")
+TB_PARAMETERS = ("I_RAMP", "I_THR", "R_T", "C0", "CU", "CP", "S_SLOW", "T_D_SLOW", "S_FAST",
+                 "T_D_FAST", "T_REC_0", "T_REC_64", "T_REC_127", "G_0", "G_64", "G_127", "T_RUN")
+
+
+# ---------------------------------------------------------------- transistors
+def transistor_point(corner, code):
+    """f (MHz) at the code at the corner's own point, and the time from en
+    rising to run (s)."""
+    waves = oscillator.run_point(corner, code, edges=EDGES, max_step_ns=MAX_STEP_NS)
+    return settled_frequency(waves, corner.vdd), release_time(waves, corner.vdd)
+
+
+def settled_frequency(waves, vdd):
+    """MHz over the last SETTLED_PERIODS clk periods."""
+    return measure.frequency_mhz(waves[0], waves[1], vdd / 2, SETTLED_PERIODS)
+
+
+def release_time(waves, vdd):
+    """Time from en rising to run rising, s."""
+    released = measure.crossings(waves[0], waves[5], RUN_LEVEL * vdd, "rise")
+    if not released:
+        raise measure.MeasureError("run never rises")
+    return released[0] - oscillator.EN_RISE
+
+
+# ---------------------------------------------------------------- model
+def tb_parameters(figures, t_run):
+    """Model parameters (SI units) from the block figures of model_params."""
+    values = dict(figures)
+    values["T_RUN"] = t_run
+    missing = [name for name in TB_PARAMETERS if name not in values]
+    if missing:
+        raise measure.MeasureError("model parameters missing: " + ", ".join(missing))
+    return {name: values[name] for name in TB_PARAMETERS}
+
+
+def run_model(folder, parameters, temp, vdd, search):
+    """The model at every code and, with search, one trim search on it.
+    Returns the parsed output of benches/model_tb.sv."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "model_tb.vvp"
+    overrides = [f"-Pmodel_tb.{name}={value:.9e}" for name, value in parameters.items()]
+    overrides += [f"-Pmodel_tb.TEMP={temp:.6g}", f"-Pmodel_tb.VDD={vdd:.6g}",
+                  f"-Pmodel_tb.SEARCH={1 if search else 0}",
+                  f"-Pmodel_tb.WINDOW_NS={WINDOW_S * 1e9:.6g}"]
+    sources = [str(oscillator.ROOT / name) for name in TB_SOURCES]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary)]
+                                 + overrides + sources, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode:
+        raise measure.MeasureError(f"iverilog failed: {compile_run.stderr.strip()[-400:]}")
+    simulation = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
+                                cwd=folder)
+    (folder / "vvp.log").write_text(simulation.stdout + simulation.stderr)
+    if simulation.returncode:
+        raise measure.MeasureError(f"vvp failed: {simulation.stderr.strip()[-400:]}")
+    return parse_model_output(simulation.stdout, search)
+
+
+def parse_model_output(text, search):
+    """{'f': {code: MHz for all 128 codes}, 'search': {...}} from the
+    bench's lines; anything missing, repeated or unread fails."""
+    frequencies = {}
+    found = {}
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("VCD info"):
+            continue
+        if line == "end":
+            ended = True
+            continue
+        if "$finish called" in line:
+            continue
+        sweep = re.fullmatch(r"f (\d+) = ([0-9.eE+-]+)", line)
+        trim = re.fullmatch(r"search (code|count|too_slow|too_fast) = (\d+)", line)
+        if sweep:
+            code = int(sweep.group(1))
+            if code in frequencies or code > 127:
+                raise measure.MeasureError(f"model output repeats or overruns code {code}")
+            try:
+                frequencies[code] = float(sweep.group(2))
+            except ValueError as error:
+                raise measure.MeasureError(f"model output line not understood: {line!r}") from error
+        elif trim:
+            if trim.group(1) in found:
+                raise measure.MeasureError(f"model output repeats the search's {trim.group(1)}")
+            found[trim.group(1)] = int(trim.group(2))
+        else:
+            raise measure.MeasureError(f"model output line not understood: {line!r}")
+    if not ended:
+        raise measure.MeasureError("model run did not reach its end")
+    if sorted(frequencies) != list(range(128)):
+        raise measure.MeasureError("model output lacks some codes")
+    if any(not 0 < value < 100 for value in frequencies.values()):
+        raise measure.MeasureError("model frequency out of range")
+    if search and sorted(found) != ["code", "count", "too_fast", "too_slow"]:
+        raise measure.MeasureError("model output lacks the search result")
+    return {"f": frequencies, "search": found}
+
+
+# ---------------------------------------------------------------- figures
+def error_pct(model, transistors):
+    """Largest |model - transistor| / transistor over the codes, in %."""
+    if not transistors:
+        raise measure.MeasureError("no transistor frequency to compare")
+    errors = [abs(model[code] - value) / value * 100 for code, value in transistors.items()]
+    return max(errors)
+
+
+def search_miss(frequencies, found, window=WINDOW_S, target=measure.TARGET_MHZ):
+    """Codes between the search's result and the nearest code.  A code whose
+    count is within one count of the nearest code's ties with it."""
+    nearest = measure.nearest(frequencies, target)
+    count = {code: value * 1e6 * window for code, value in frequencies.items()}
+    goal = target * 1e6 * window
+    if abs(count[found] - goal) <= abs(count[nearest] - goal) + 1:
+        return 0, nearest
+    return abs(found - nearest), nearest
+
+
+# ---------------------------------------------------------------- bench
+def main():
+    corner = oscillator.Corner()
+    points = {(corner.temp, corner.vdd), (TRIM_TEMP, TRIM_VDD)}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        runs = {code: pool.submit(transistor_point, corner, code) for code in CODES}
+        blocks = {point: pool.submit(model_params.extract, corner, *point, workers=1)
+                  for point in sorted(points)}
+        transistors = {code: run.result() for code, run in runs.items()}
+        figures = {point: job.result() for point, job in blocks.items()}
+
+    t_run = max(value[1] for value in transistors.values())
+    f_transistor = {code: value[0] for code, value in transistors.items()}
+    own = run_model(corner.folder / "model_corner",
+                    tb_parameters(figures[(corner.temp, corner.vdd)], t_run),
+                    corner.temp, corner.vdd, search=(corner.temp, corner.vdd) == (TRIM_TEMP, TRIM_VDD))
+    if (corner.temp, corner.vdd) == (TRIM_TEMP, TRIM_VDD):
+        trim = own
+    else:
+        trim = run_model(corner.folder / "model_trim",
+                         tb_parameters(figures[(TRIM_TEMP, TRIM_VDD)], t_run),
+                         TRIM_TEMP, TRIM_VDD, search=True)
+
+    for point, values in sorted(figures.items()):
+        for name, value in sorted(values.items()):
+            print(f"# {point[0]:g} C, {point[1]:g} V: {name} {value:.6g}")
+    for code in CODES:
+        print(f"f{code}_transistor_mhz = {f_transistor[code]:.6f}")
+        print(f"f{code}_model_mhz = {own['f'][code]:.6f}")
+    miss, nearest = search_miss(trim["f"], trim["search"]["code"])
+    found = trim["search"]["code"]
+    print(f"f0_model_trim_mhz = {trim['f'][0]:.6f}")
+    print(f"f127_model_trim_mhz = {trim['f'][127]:.6f}")
+    print(f"f_search_model_mhz = {trim['f'][found]:.6f}")
+    print(f"t_run_us = {t_run * 1e6:.4f}")
+    print(f"t_first_model_us = {(t_run + 0.5e-6 / own['f'][STARTUP_CODE]) * 1e6:.4f}")
+    print(f"nearest_code = {nearest}")
+    print(f"search_code = {trim['search']['code']}")
+    print(f"search_flags = {trim['search']['too_slow'] + trim['search']['too_fast']}")
+    print(f"err_pct = {error_pct(own['f'], f_transistor):.4f}")
+    print(f"search_miss = {miss}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, netlist.NetlistError, oscillator.spice.SimulationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -175,6 +175,10 @@ make targets outside CI, whose results are in doc/design-notes.md:
 | `make crossings` | each block's shortest bench at six corner crossings (signoff/crossings/) |
 | `make pdm` | the OTA's potential distribution at ss, -40 C and at tt and ff, 125 C, 1.08 V |
 | `make resistors` | the composite resistor's drift against its share |
+| `make model-records` | bench model at the three corners: the model's frequency at all 128 codes against the transistors, into doc/records/model_f_code.md and doc/f_code.png |
+| `make search-dies` | the trim search on 1000 model dies (seed 1), into doc/records/search_dies.md |
+| `make schematic-records` | benches drift, bracket, supply and startup with every block a schematic, into doc/records/schematic_view.txt |
+| `flow/run.sh` | the trim search through the stock OpenROAD flow into build/flow/, as bench flow runs it |
 
 The project needs these tools, which are installed on the project's machines and not vendored:
 
@@ -183,7 +187,21 @@ The project needs these tools, which are installed on the project's machines and
 - ngspice 45 with XSPICE, and the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models and KLayout
   PCells).
 - KLayout (`klayout -zz`), and Magic and netgen, which signoff runs.
-- Python 3 with pytest, NumPy and the klayout module; matplotlib for doc/plot_drift.py.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the model and the trim search's bench.
+- Yosys with read_slang, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME` (platform
+  ihp-sg13g2) for the trim search's layout and timing.
+- Python 3 with pytest, NumPy and the klayout module; matplotlib for the plots in doc/.
+
+The trim search `rtl/pc_search.sv` is taken to layout by the kit's stock OpenROAD flow on
+ihp-sg13g2 with the sg13g2_stdcell cells. `flow/run.sh` runs the flow's `make finish` in
+`build/flow/` (or a folder given as its argument) on two cores with a fixed seed, then times the
+routed design once at each corner, each loaded alone, with the flow's extracted parasitics and
+derates of 0.95 early and 1.05 late on cell and net delays. The clock is 150 ns, since code 0, the
+search's reset code, runs at up to 6.41 MHz. start, win and rst_n are asynchronous, so they have no
+input delay, a 20 ns bound and no hold check; the outputs get 40% of the period. The flow's own
+`make lvs` fails as installed and is not run. Bench flow (`benches/flow.py`) prints
+route_violations, slack_slow_ns and slack_fast_ns, the smaller of the worst setup and hold slack
+at 1.08 V, 125 C and at 1.32 V, -40 C.
 
 ## 4 Repository
 
@@ -191,8 +209,12 @@ The project needs these tools, which are installed on the project's machines and
 |---|---|
 | `ip/` | one block a file: pc_runit, pc_vi, pc_sink, pc_ota, pc_cap, pc_rev, pc_thr, pc_cmp, pc_latch, and pc_top (wiring) |
 | `layout/` | `pc_ota.py`, the drawn OTA core from the kit's PCells, and `rules.py`, the project's measure of LU.b and wide-metal spacing |
+| `model/` | `pc_model.sv`, the real-number SystemVerilog model of the macro |
+| `rtl/` | `pc_search.sv`, the synthesisable trim search |
+| `tb/` | the trim search's self-checking bench on the model, with its reset test, and the many-dies record |
+| `flow/` | the stock OpenROAD flow's settings, constraints and timing script for the trim search |
 | `benches/` | ngspice decks and command benches, and the measurement code (`measure.py`, `netlist.py`) |
 | `design/` | sizing scripts and their generated tables: the composite resistor share, the OTA's potential distribution |
 | `signoff/` | `pintail.toml`, `ota.toml`, the locked limits and corners, `pending`, and `crossings/` for `make crossings` |
 | `tests/` | tests of the measurement and layout code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review (`design_review.rst`), the drift plot and the layout picture |
+| `doc/` | the datasheet (`datasheet.md`), design notes, the design review (`design_review.rst`), long records (`records/`), plots and their scripts |

@@ -333,3 +333,23 @@ Against the tight setting on three points of the slow corner (code 14; 27 C 1.2 
 4.00 MHz, so bench bracket now stops at the fourth edge with a 4 ns step. Every other bench keeps
 8 edges and 2 ns: drift's rows sit within 0.14% of their limit, and the reversal step and the
 headroom swing read short spikes.
+
+## 15 The model against the transistors
+
+Bench model builds the model's parameters from block benches at the corner and compares the model
+with the whole oscillator at codes 0, 64 and 127 at the corner's own temperature and supply. Five
+failures came up on the way, each in a dev run of the bench at one corner (pc_ota extracted).
+
+| failure | cause | fix |
+|---|---|---|
+| the model ran 1.5 to 1.9% long at tt | outp was read at the q crossing, where the reversal switches have already kicked it by 0.3 and 1.6 mV, so the kick was counted in the ramp and again in t_rec | outp at a reversal is read on the line of the arriving ramp |
+| the slopes in the lag bench drifted 2.5% and t_rec moved 0.2 ns over 1 us | the start held sp and sn at vcmi, 17 mV off the servo's own level | the lag bench starts from its own reset operating point |
+| the model ran about 1% slow at tt and up to 2.3% at fast with S = I/C(k) | the ramp in the integrator runs 0.7 to 2.3% faster than I/C(k); finite OTA gain alone would make it slower, so the cause is not settled | S = I/(C(k)*(1 - g)), with the slope error g taken from the lag bench's slope at codes 0, 64 and 127 |
+| t_d was extrapolated 33% beyond the ramp bench's fast slope at fast, code 0 | the ramp bench's fixed slopes, 0.64 and 1.16 mV/ns, miss slow (0.53 to 1.0) and fast (0.83 to 1.55) | the ramp bench runs at I/C(127) and I/C(0) of the corner |
+| err_pct 3.14% at slow | the transistor frequency was averaged over three periods from the first edge, and at -40 C, 1.08 V the first period after release runs 10% long (444 against 405 ns at code 127) | the bench reads the last two of its three periods |
+
+With these, the dev runs gave err_pct 0.33% (tt, before the last fix), 0.20% (slow) and 0.34%
+(fast), and the search landed on the model's nearest code at each corner. What remains is mostly
+the threshold step in operation, 0.4% under the DC step I_thr*R_t (dV_switched in the bench's log),
+which leaves the model about 0.2% slow. The model's temperature and supply coefficients are zero:
+it is right at the point where its parameters were taken.
