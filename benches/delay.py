@@ -70,17 +70,9 @@ def cells(corner, temp, vdd, levels, source):
     lines += oscillator.code_sources(CODE)
     lines += [
         "* bias, with the outputs this bench does not use loaded as in their cells",
-        "xvi    vdd 0 ena vref vi_gate vi_gate isrc iasrc ithr iota icmp isnk iserv run igm pc_vi",
-        "xliota1 iota liota1 0 pc_runit",
-        "xliota2 liota1 liota2 0 pc_runit",
-        "xliota3 liota2 lvbf 0 pc_runit",
-        "xliotad lvbf lvbf 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
-        "xligm1 igm ligm1 0 pc_runit",
-        "xligm2 ligm1 ligm2 0 pc_runit",
-        "xligm3 ligm2 lvbn 0 pc_runit",
-        "xligmd lvbn lvbn 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
-        "xlisnk  isnk isnk 0 0 sg13_lv_nmos w=2u l=4u ng=2",
-        "xliserv iserv iserv 0 0 sg13_lv_nmos w=4u l=2u ng=1",
+        "xvi    vdd 0 ena vref vi_gate vi_gate isrc iasrc ithr iota icmp isnk iserv run igm pc_vi"]
+    lines += bias_loads()
+    lines += [
         "* outp: the ramp through the OTA's 1/gm, the integrating bank to the summing node",
         "vramp rampx 0 " + source,
         "xrs rampx outp 0 rppd w=1u l=19.2u b=0",
@@ -124,6 +116,21 @@ def cells(corner, temp, vdd, levels, source):
         f".nodeset v(ena)={vdd:g} v(run)={vdd:g} v(q)={vdd:g} v(qb)=0",
     ]
     return lines
+
+
+def bias_loads():
+    """Loads of pc_vi's iota, igm, isnk and iserv as in their cells: the OTA's
+    bias strings and diodes, the sink servo's diodes."""
+    return ["xliota1 iota liota1 0 pc_runit",
+            "xliota2 liota1 liota2 0 pc_runit",
+            "xliota3 liota2 lvbf 0 pc_runit",
+            "xliotad lvbf lvbf 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
+            "xligm1 igm ligm1 0 pc_runit",
+            "xligm2 ligm1 ligm2 0 pc_runit",
+            "xligm3 ligm2 lvbn 0 pc_runit",
+            "xligmd lvbn lvbn 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
+            "xlisnk  isnk isnk 0 0 sg13_lv_nmos w=2u l=4u ng=2",
+            "xliserv iserv iserv 0 0 sg13_lv_nmos w=4u l=2u ng=1"]
 
 
 def unit_chain(net, units):

@@ -37,7 +37,6 @@ MAX_STEP_NS = 4.0
 WINDOW_S = 500e-6
 TARGET_COUNT = 2000
 RUN_LEVEL = 0.5            # share of vdd where run counts as released
-STARTUP_CODE = 64          # as bench startup
 TB_SOURCES = ("benches/model_tb.sv", "model/pc_model.sv", "rtl/pc_search.sv")
 TB_PARAMETERS = ("I_RAMP", "I_THR", "R_T", "C0", "CU", "CP", "S_SLOW", "T_D_SLOW", "S_FAST",
                  "T_D_FAST", "T_REC_0", "T_REC_64", "T_REC_127", "G_0", "G_64", "G_127", "T_RUN")
@@ -116,6 +115,7 @@ def parse_model_output(text, search):
             continue
         sweep = re.fullmatch(r"f (\d+) = ([0-9.eE+-]+)", line)
         trim = re.fullmatch(r"search (code|count|too_slow|too_fast) = (\d+)", line)
+        start = re.fullmatch(r"first 64 = ([0-9.eE+-]+)", line)
         if sweep:
             code = int(sweep.group(1))
             if code in frequencies or code > 127:
@@ -124,6 +124,10 @@ def parse_model_output(text, search):
                 frequencies[code] = float(sweep.group(2))
             except ValueError as error:
                 raise measure.MeasureError(f"model output line not understood: {line!r}") from error
+        elif start:
+            if "first" in found:
+                raise measure.MeasureError("model output repeats the first edge")
+            found["first"] = float(start.group(1))
         elif trim:
             if trim.group(1) in found:
                 raise measure.MeasureError(f"model output repeats the search's {trim.group(1)}")
@@ -136,9 +140,12 @@ def parse_model_output(text, search):
         raise measure.MeasureError("model output lacks some codes")
     if any(not 0 < value < 100 for value in frequencies.values()):
         raise measure.MeasureError("model frequency out of range")
+    first = found.pop("first", None)
+    if first is None:
+        raise measure.MeasureError("model output lacks the first edge at code 64")
     if search and sorted(found) != ["code", "count", "too_fast", "too_slow"]:
         raise measure.MeasureError("model output lacks the search result")
-    return {"f": frequencies, "search": found}
+    return {"f": frequencies, "search": found, "first_us": first}
 
 
 # ---------------------------------------------------------------- figures
@@ -196,7 +203,7 @@ def main():
     print(f"f127_model_trim_mhz = {trim['f'][127]:.6f}")
     print(f"f_search_model_mhz = {trim['f'][found]:.6f}")
     print(f"t_run_us = {t_run * 1e6:.4f}")
-    print(f"t_first_model_us = {(t_run + 0.5e-6 / own['f'][STARTUP_CODE]) * 1e6:.4f}")
+    print(f"t_first_model_us = {own['first_us']:.4f}")
     print(f"nearest_code = {nearest}")
     print(f"search_code = {trim['search']['code']}")
     print(f"search_flags = {trim['search']['too_slow'] + trim['search']['too_fast']}")

@@ -35,6 +35,7 @@ import oscillator
 spice = oscillator.spice
 
 WORKERS = 2
+SUM_GUESS = 0.70              # V, summing-node level of the first bias run
 CURRENT_RATIO_LIMIT = 0.5     # I_thr/I may differ from 1 by this much before the bias is called broken
 STRING_HZ = 10.0
 STRING_TOLERANCE = 0.001      # dV against I_thr*R_t
@@ -241,10 +242,10 @@ def threshold_step(times, vth, q, vdd, halves=MEASURED_HALVES, lead=measure.THRE
 
 
 # ---------------------------------------------------------------- bias deck
-def bias_lines(corner, temp, vdd, title):
+def bias_lines(corner, temp, vdd, title, sum_level=SUM_GUESS):
     """pc_vi as in pc_top, its other outputs loaded as in the decision-path
     bench; isrc through pc_rev's conducting gate (q = 1) into summing nodes
-    held at vcmi, ithr through an ammeter into pc_thr."""
+    held at sum_level through 100 ohm, ithr through an ammeter into pc_thr."""
     lines = [title, corner.header_at(temp, vdd), f".include {corner.netlist_path}",
              "vsup vdd 0 {vdd}",
              f"ven enx 0 {vdd:g}",
@@ -252,23 +253,15 @@ def bias_lines(corner, temp, vdd, title):
              "vrefs vrx 0 0.3",
              "rref vrx vref 10k",
              "* bias",
-             "xvi vdd 0 en vref vi_gate vi_gate isrc iasrc ithr_out iota icmp isnk iserv run igm pc_vi",
-             "xliota1 iota liota1 0 pc_runit",
-             "xliota2 liota1 liota2 0 pc_runit",
-             "xliota3 liota2 lvbf 0 pc_runit",
-             "xliotad lvbf lvbf 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
-             "xligm1 igm ligm1 0 pc_runit",
-             "xligm2 ligm1 ligm2 0 pc_runit",
-             "xligm3 ligm2 lvbn 0 pc_runit",
-             "xligmd lvbn lvbn 0 0 sg13_lv_nmos w=5.4u l=1u ng=1",
-             "xlisnk  isnk isnk 0 0 sg13_lv_nmos w=2u l=4u ng=2",
-             "xliserv iserv iserv 0 0 sg13_lv_nmos w=4u l=2u ng=1",
-             "xcmp vdd 0 en vcmo vth icmp cp cn pc_cmp",
-             "* ramp copy: the summing nodes held at vcmi by the OTA, here a follower",
-             "xrev vdd 0 vdd 0 vdd isrc snk iasrc asnk sp sn ox ox pc_rev",
-             "esum sumx 0 vcmi 0 1",
-             "vsp sp sumx 0",
-             "vsn sn sumx 0"]
+             "xvi vdd 0 en vref vi_gate vi_gate isrc iasrc ithr_out iota icmp isnk iserv run igm pc_vi"]
+    lines += delay.bias_loads()
+    lines += ["xcmp vdd 0 en vcmo vth icmp cp cn pc_cmp",
+              "* ramp copy: the summing nodes held at their level through 100 ohm, as by the OTA",
+              "xrev vdd 0 vdd 0 vdd isrc snk iasrc asnk sp sn ox ox pc_rev",
+              f"vsum sumx 0 {sum_level:.5f}",
+              "xrsum sumx sumr 0 rppd w=20u l=7.7u b=0",
+              "vsp sp sumr 0",
+              "vsn sn sumr 0"]
     lines += delay.unit_chain("snk", delay.SINK_UNITS) + delay.unit_chain("asnk", delay.OUTPUT_SINK_UNITS)
     lines += ["* threshold copy",
               "vithr ithr_out ithr 0",
@@ -302,11 +295,17 @@ def where(temp, vdd):
 
 
 def levels(corner, temp, vdd, folder):
-    """Operating point of the bias deck: currents and string levels."""
-    lines = bias_lines(corner, temp, vdd, f"pintail-clock bias currents at {where(temp, vdd)}")
-    lines += [".control"] + op_lines() + [".endc", ".end"]
-    output = spice.run("\n".join(lines) + "\n", folder)
-    return read_levels(output, vdd, where(temp, vdd))
+    """Operating point of the bias deck: currents and string levels, with the
+    summing nodes at SUM_GUESS and then at the vcmi that the first run gives."""
+    sum_level = SUM_GUESS
+    for run in ("guess", "vcmi"):
+        lines = bias_lines(corner, temp, vdd, f"pintail-clock bias currents at {where(temp, vdd)}",
+                           sum_level)
+        lines += [".control"] + op_lines() + [".endc", ".end"]
+        output = spice.run("\n".join(lines) + "\n", folder / run)
+        values = read_levels(output, vdd, where(temp, vdd))
+        sum_level = values["vcmi"]
+    return values
 
 
 # ---------------------------------------------------------------- 1. currents
@@ -320,7 +319,9 @@ def currents(corner, temp, vdd):
 def string(corner, temp, vdd):
     """R_t between the taps (small-signal, with the string at its bias),
     dV = tap_hi - tap_lo, I_thr, and the share by which dV misses I_thr*R_t."""
-    lines = bias_lines(corner, temp, vdd, f"pintail-clock threshold string at {where(temp, vdd)}")
+    sum_level = levels(corner, temp, vdd, corner.folder / f"string_t{temp:g}_v{vdd:g}")["vcmi"]
+    lines = bias_lines(corner, temp, vdd, f"pintail-clock threshold string at {where(temp, vdd)}",
+                       sum_level)
     lines += ["* a test current into tap_hi, out of tap_lo",
               "iprobe xthr.tap_lo xthr.tap_hi dc 0 ac 1",
               ".control"] + op_lines() + [
@@ -345,21 +346,25 @@ def code_pins(code, tag):
             for line in oscillator.code_sources(code)]
 
 
-def array_deck(corner, temp, vdd, size):
-    """One pc_cap per code and the fixed capacitor alone, tops held at vcmi,
-    bots at vcmo with 1 V of AC; the bias deck sets both levels."""
-    lines = bias_lines(corner, temp, vdd, f"pintail-clock trim array at {where(temp, vdd)}")
-    lines += ["* bots at vcmo carrying the AC drive, tops held at vcmi through ammeters",
-              "ebot botx 0 vcmo 0 1",
-              "vbot bot botx dc 0 ac 1",
-              "etop topx 0 vcmi 0 1"]
+def array_deck(corner, temp, vdd, size, levels):
+    """One pc_cap per code and the fixed capacitor alone, bots at vcmo with
+    1 V of AC, tops at vcmi; each terminal through 100 ohm of rppd."""
+    lines = [f"pintail-clock trim array at {where(temp, vdd)}", corner.header_at(temp, vdd),
+             f".include {corner.netlist_path}",
+             "vsup vdd 0 {vdd}",
+             "* bots at vcmo carrying the AC drive, tops at vcmi through ammeters",
+             f"vbot botx 0 dc {levels['vcmo']:.5f} ac 1",
+             "xrbot botx bot 0 rppd w=20u l=7.7u b=0",
+             f"vtopdc topx 0 {levels['vcmi']:.5f}"]
     for code in CAP_CODES:
         lines += code_pins(code, f"c{code}")
         pins = " ".join(f"t{bit}_c{code}" for bit in range(7))
-        lines += [f"vtop{code} top{code} topx 0",
+        lines += [f"xrtop{code} topx topr{code} 0 rppd w=20u l=7.7u b=0",
+                  f"vtop{code} top{code} topr{code} 0",
                   f"xcap{code} top{code} bot vdd 0 {pins} pc_cap"]
     width, length = size
-    lines += ["vtopfixed topfixed topx 0",
+    lines += ["xrtopfixed topx toprfixed 0 rppd w=20u l=7.7u b=0",
+              "vtopfixed topfixed toprfixed 0",
               f"xfixed topfixed bot cap_cmim w={width} l={length}",
               ".control", "op", f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}"]
     names = [f"code{code}" for code in CAP_CODES] + ["fixed"]
@@ -373,8 +378,9 @@ def array_deck(corner, temp, vdd, size):
 def array(corner, temp, vdd):
     """C(k) at CAP_CODES, C0, Cu, Cp and the largest residual, in F."""
     size = fixed_cap_size(corner.netlist_path.read_text())
-    text, names = array_deck(corner, temp, vdd, size)
-    output = spice.run(text, corner.folder / f"array_t{temp:g}_v{vdd:g}")
+    folder = corner.folder / f"array_t{temp:g}_v{vdd:g}"
+    text, names = array_deck(corner, temp, vdd, size, levels(corner, temp, vdd, folder))
+    output = spice.run(text, folder)
     figures = read_figures(output, [f"{name}_{part}" for name in names for part in ("re", "im")])
     found = {name: transcapacitance(CAP_HZ, complex(figures[f"{name}_re"], figures[f"{name}_im"]))
              for name in names}

@@ -54,6 +54,7 @@ module model_tb #(
       #10 sweep_en[code] = 1'b1;
       @(posedge sweep_clk[code]);
       first = $realtime;
+      if (code == 64) $display("first 64 = %.6f", (first - 10.0) * 1e-3);
       repeat (PERIODS) @(posedge sweep_clk[code]);
       last = $realtime;
       $display("f %0d = %.9f", code, PERIODS / (last - first) * 1e3);

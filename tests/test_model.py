@@ -16,8 +16,9 @@ import model  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "model"
 
 
-def sweep_lines(frequency=lambda code: 4.4 - 0.007 * code, codes=range(128)):
-    return [f"f {code} = {frequency(code):.9f}" for code in codes]
+def sweep_lines(frequency=lambda code: 4.4 - 0.007 * code, codes=range(128), first="4.1"):
+    lines = [f"f {code} = {frequency(code):.9f}" for code in codes]
+    return lines + ([f"first 64 = {first}"] if first else [])
 
 
 def search_lines(code=57, count=2001, slow=0, fast=0):
@@ -61,6 +62,12 @@ def test_repeated_search_line_fails():
 def test_unparsed_number_fails_as_a_measurement():
     with pytest.raises(measure.MeasureError):
         model.parse_model_output("\n".join(sweep_lines(codes=range(127)) + ["f 127 = 1.2.3", "end"]), search=False)
+
+
+def test_first_edge_is_read_and_needed():
+    assert model.parse_model_output("\n".join(sweep_lines() + ["end"]), search=False)["first_us"] == 4.1
+    with pytest.raises(measure.MeasureError):
+        model.parse_model_output("\n".join(sweep_lines(first=None) + ["end"]), search=False)
 
 
 def test_missing_search_fails():
