@@ -86,7 +86,8 @@ records: model-records search-dies schematic-records
 model-records: deps layout
 	-$(SIGNOFF) sim signoff/pintail.toml model --corner tt,slow,fast --samples 0 -j 3 \
 	  --out build/records/model > build/records-model.log 2>&1
-	$(PYTHON) doc/record_model.py build/records/model doc/records/model_f_code.md doc/f_code.png
+	$(PYTHON) doc/record_model.py build/records/model doc/records/model_f_code.md doc/f_code.png \
+	  "make model-records" 
 
 search-dies: deps
 	$(PYTHON) tb/search_dies.py doc/records/search_dies.md

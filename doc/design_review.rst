@@ -319,7 +319,7 @@ result.
      - pc_search drops a window shorter than a quarter of the target (500 counts) and waits for the
        next one at the same code.
      - Sequence bench of the review, case 1, on rtl/pc_search.sv and the model (dev); search_tb.
-     - Code 40 with count 2000, the nearest code (dev); search_tb {{SEARCH_TB}}.
+     - Code 40 with count 2000, the nearest code (dev); search_tb CI: 0 failures in 388 cases.
    * - V2
      - en low for 20 us inside a window: the count reads 1969 against 2068, and the search returns
        code 32 (3.5% off) with no flag.
@@ -341,21 +341,21 @@ result.
      - Medium
      - Bench search_tb and the fault search_last_code added.
      - CI: rows search_bench and search_reset, fault search_last_code.
-     - {{V4}}
+     - CI: search_bench 0 failures, search_reset 0 unknown bits; with the fault, 127 failed cases.
    * - V5
      - The planted mirror fault (six fingers on ithr) stopped the model bench: its current check
        allowed 10% between I_thr and I.
      - Medium
      - The check allows 50%, a broken bias, so that a mirror slip shows in the model's I_thr.
      - Unit tests of benches/model_params.py; CI fault ithr_mirror (bracket_top).
-     - {{V5}}
+     - CI: with the fault, code 0 gives 3.695 MHz at slow and bracket_top fails.
    * - V6
      - The flow's clock was 200 ns, but the search runs at code 0 after reset, up to 6.41 MHz (156 ns)
        at fast.
      - Low
      - 150 ns clock.
      - CI: bench flow, rows flow_slack_slow and flow_slack_fast.
-     - {{V6}}
+     - CI: 0 violations, slack 0.520 ns (slow) and 0.187 ns (fast).
    * - V7
      - The model called its slope term the integrator's gain error 1/A, but finite OTA gain would make
        the ramp slower than I/C, not faster.
@@ -382,7 +382,7 @@ result.
      - Low
      - Figures taken again from the CI run.
      - CI: row model_agree.
-     - {{V10}}
+     - CI: err_pct 0.35% (tt), 0.20% (slow), 0.39% (fast).
    * - V11
      - The datasheet read the flags as a 0.5% limit and gave 3.7 ms for 8 windows.
      - Low

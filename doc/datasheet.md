@@ -42,8 +42,9 @@ The 7-bit code k adds binary-weighted units of Cu to each bank, so frequency fal
 
 When en rises, the bias starts with the reversal switches in reset. The block pc_vi raises run once
 the reference current has passed about 70% and a timer of about 3 us has run out. The first ramp
-starts from the middle of the step, so the first clk edge follows within a half period. When en falls during a clk high phase, that phase ends at its
-own decision, so clk never carries a runt pulse.
+starts from the middle of the step, so the first clk edge follows within a half period. When en
+falls during a clk high phase, that phase ends at its own decision, so clk never carries a runt
+pulse.
 
 ## 2 Pins
 
@@ -80,42 +81,44 @@ The runs that made the figures are listed first. A figure in the tables names it
 
 | run | what was run | view |
 |---|---|---|
-| A | {{RUN_A}} | pc_ota extracted from its layout, other blocks schematics; the model |
+| A | CI run of `make check` (.ci/run) on a clean clone of commit 84ca168 | pc_ota extracted from its layout, other blocks schematics; the model |
 | B | `make schematic-records` on commit 644a2b1 (signoff sim of benches drift, bracket, supply and startup, no samples); ip/ is unchanged since | every block a schematic |
-| C | CI run of commit 9743d87, the circuit of this release | pc_ota extracted |
 
 The table gives each figure at the slow, tt and fast corners, as min, typ and max over them, for
-each view. The model's figures are at 27 C and 1.2 V, from its parameters at the corner's process.
+each view. The model takes its parameters from block benches at the corner's process and at the
+conditions in the table (at slow and fast they are taken again at 27 C and 1.2 V).
 
 | parameter | conditions | view | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|---|
-| frequency at the trimmed code | 27 C, 1.2 V | extracted | {{FT_X_MIN}} | {{FT_X_TT}} | {{FT_X_MAX}} | MHz | A |
-| | | schematic | 4.0032 | 4.0038 | 4.0038 | MHz | B |
-| | | model | {{FT_M_MIN}} | {{FT_M_TT}} | {{FT_M_MAX}} | MHz | A |
-| drift from the trimmed frequency | -40 to 125 C, 1.08 to 1.32 V | extracted | | {{DRIFT_X_TT}} | {{DRIFT_X_MAX}} | % | A |
+| frequency at the trimmed code | 27 C, 1.2 V | extracted | 3.9904 | 3.9904 | 3.9967 | MHz | A |
+| | | schematic | 3.9969 | 4.0038 | 4.0038 | MHz | B |
+| | | model | 3.9952 | 3.9952 | 4.0021 | MHz | A |
+| drift from the trimmed frequency | -40 to 125 C, 1.08 to 1.32 V | extracted | | 1.05 | 1.35 | % | A |
 | | | schematic | | 1.02 | 1.34 | % | B |
-| error from 4.00 MHz after trim | -40 to 125 C, 1.08 to 1.32 V | extracted | | {{ACC_X_TT}} | {{ACC_X_MAX}} | % | A |
+| error from 4.00 MHz after trim | -40 to 125 C, 1.08 to 1.32 V | extracted | | 1.29 | 1.59 | % | A |
 | | | schematic | | 0.92 | 1.26 | % | B |
-| frequency at code 0 | 27 C, 1.2 V | extracted | {{F0_X_MIN}} | {{F0_X_TT}} | {{F0_X_MAX}} | MHz | A |
+| frequency at code 0 | 27 C, 1.2 V | extracted | 4.320 | 5.205 | 6.380 | MHz | A |
 | | | schematic | 4.334 | 5.225 | 6.411 | MHz | B |
-| | | model | {{F0_M_MIN}} | {{F0_M_TT}} | {{F0_M_MAX}} | MHz | A |
-| frequency at code 127 | 27 C, 1.2 V | extracted | {{F127_X_MIN}} | {{F127_X_TT}} | {{F127_X_MAX}} | MHz | A |
+| | | model | 4.307 | 5.188 | 6.358 | MHz | A |
+| frequency at code 127 | 27 C, 1.2 V | extracted | 2.486 | 3.009 | 3.701 | MHz | A |
 | | | schematic | 2.488 | 3.014 | 3.711 | MHz | B |
-| | | model | {{F127_M_MIN}} | {{F127_M_TT}} | {{F127_M_MAX}} | MHz | A |
-| trim step, codes 0-1 and each major carry | tt, 27 C, 1.2 V | extracted | {{STEP_MIN}} | | {{STEP_MAX}} | % | A |
-| first clk edge after en rises | code 64, own corner | extracted | {{TF_X_MIN}} | {{TF_X_TT}} | {{TF_X_MAX}} | us | A |
+| | | model | 2.487 | 3.004 | 3.694 | MHz | A |
+| trim step, codes 0-1 and each major carry | tt, 27 C, 1.2 V | extracted | 0.554 | | 0.689 | % | A |
+| first clk edge after en rises | code 64, own corner | extracted | 3.34 | 4.02 | 4.87 | us | A |
 | | | schematic | 3.34 | 4.02 | 4.87 | us | B |
-| | | model | {{TF_M_MIN}} | {{TF_M_TT}} | {{TF_M_MAX}} | us | A |
-| first clk edge after a 2 us supply ramp | code 64, own corner | extracted | {{TR_X_MIN}} | {{TR_X_TT}} | {{TR_X_MAX}} | us | A |
-| supply current while running | code 64, own corner | extracted | | {{IDD_X_TT}} | | uA | A |
+| | | model | 3.37 | 4.04 | 4.94 | us | A |
+| first clk edge after a 2 us supply ramp | code 64, own corner | extracted | 2.40 | 3.33 | 4.38 | us | A |
+| supply current while running | code 64, own corner | extracted | | 221.3 | | uA | A |
 | | | schematic | 152.4 | 221.8 | 342.0 | uA | B |
-| model against transistors | codes 0, 64, 127, own corner | model | | {{ERR_TT}} | {{ERR_MAX}} | % | A |
+| model against transistors | codes 0, 64, 127, own corner | model | | 0.35 | 0.39 | % | A |
 
 The supply current at fast (342 uA, schematic) is above the 300 uA that the specification sets at
-typical only. In 40 mismatch samples at slow and fast, code 0 stays above and code 127 below
-4.00 MHz ({{MC}}, run A).
+typical only. The stretch row for drift, 0.75%, is missed at every corner. The other stretch row,
+oscillation at 1.0 V at slow, 27 C, holds (5 cycles in 2 us, run A). In 40 mismatch samples at
+slow and fast, code 0 stays above and code 127 below 4.00 MHz (least f0 4.232 MHz at slow and
+6.266 MHz at fast, most f127 2.533 and 3.768 MHz, run A).
 
-The plot below (run C, generated by doc/plot_drift.py) shows the trimmed frequency at each corner
+The plot below (run A, generated by doc/plot_drift.py) shows the trimmed frequency at each corner
 over temperature and supply against the 4.00 MHz +-2% band.
 
 ![frequency over temperature and supply](drift.png)
@@ -123,9 +126,10 @@ over temperature and supply against the 4.00 MHz +-2% band.
 ## 5 Trim range and step
 
 Code 0 gives the highest frequency and code 127 the lowest. At 27 C and 1.2 V the range spans
-{{RANGE}}, so 4.00 MHz lies inside it at every corner with room for mismatch. A step of one code is
-{{STEP_MIN}} to {{STEP_MAX}}% at the carries (tt), so the nearest code lies within about 0.35% of
-4.00 MHz. Every step lowers the frequency.
+4.32 to 2.49 MHz at slow, 5.20 to 3.01 MHz at tt and 6.38 to 3.70 MHz at fast, so 4.00 MHz lies
+inside it at every corner with room for mismatch. A step of one code is 0.554 to 0.689% at the
+carries (tt), so the nearest code lies within about 0.35% of 4.00 MHz. Every step lowers the
+frequency.
 
 The plot below shows frequency against code on the model at each corner's own temperature and
 supply, with the transistor runs at codes 0, 64 and 127 (generated by doc/record_model.py from run
@@ -135,12 +139,12 @@ A; the table is doc/records/model_f_code.md).
 
 ## 6 Start-up, supply current and clock load
 
-After en rises, the first clk edge comes within the times of section 4, at most {{TF_X_MAX}} us at
+After en rises, the first clk edge comes within the times of section 4, at most 4.87 us at
 slow. Most of that is the release timer of pc_vi, which lets both common-mode loops settle from any
 starting state. No clk edge comes before run rises, and no clk phase is shorter than 40% of a half
 period after en rises, after a supply ramp or after short en low pulses (rows
 startup_early_edges and startup_runts, run A). The plot shows clk, run and outp after en rises at
-code 64 (run C, generated by doc/plot_startup.py).
+code 64 (run A, generated by doc/plot_startup.py).
 
 ![start-up after en rising](startup.png)
 
@@ -198,15 +202,18 @@ The procedure is as follows.
 6. Store the 7-bit code in the microcontroller's non-volatile memory. The macro keeps no code of its
    own; the code is loaded into t6..t0 before en rises at every power-up.
 
-The search on the model lands on the model's nearest code at every corner (search_miss {{MISS}},
-run A). The self-checking bench (tb/pc_search_tb.sv) runs {{CASES}} cases, every nearest code from 0
-to 127, the points one count either side of each midpoint and both out-of-range sides, with
-{{FAILURES}} failures, and no output is unknown after reset. Over {{DIES}} model dies the search
-{{DIES_RESULT}} (doc/records/search_dies.md).
+The search on the model lands on the model's nearest code at every corner (search_miss 0, run A).
+The self-checking bench (tb/pc_search_tb.sv) runs 388 cases with no failure: every nearest code
+from 0 to 127, the points one count either side of each midpoint, both out-of-range sides and a
+search started inside a window. No output is unknown after reset. Over 1000 model dies (make
+search-dies, doc/records/search_dies.md) the search ends on the nearest code, or on one within one
+count of it, on 998 dies. Two dies end one code off, 1.46 counts (0.07%) beyond the nearest code's
+count, because each window's count lies within one count of f*W. The worst trimmed error over the
+1000 dies is 0.238%.
 
-Through the kit's stock OpenROAD flow the search takes {{CELLS}} cells. Routed, it has
-{{ROUTE}} violations and a worst slack of {{SLACK_SLOW}} ns at 1.08 V, 125 C and {{SLACK_FAST}} ns at
-1.32 V, -40 C, with a 5% derate on a 200 ns clock (run A).
+Through the kit's stock OpenROAD flow the search takes 937 standard cells (12,236 um2, 40% of a
+211 um square die). Routed, it has no detailed-route violation and a worst slack of 0.520 ns at
+1.08 V, 125 C and 0.187 ns at 1.32 V, -40 C, with a 5% derate on a 150 ns clock (run A).
 
 ## 8 Model
 
@@ -216,8 +223,8 @@ the block benches show. t_d is taken at the ramp's own slope, between the two sl
 and 0. The ramp in the integrator runs 0.7 to 2.3% faster than I/C(k), so the model takes that
 slope error g from the integrator bench at codes 0, 64 and 127, S = I/(C(k)*(1 - g)). The model
 starts like the macro: run comes t_run after en, and the first edge after a ramp of half the step,
-(dV/2)/S + t_d + t_rec, later. When en falls, a high phase ends at its own time. Its parameters are module parameters, and a testbench may set the copies inside before en
-rises.
+(dV/2)/S + t_d + t_rec, later. When en falls, a high phase ends at its own time. Its parameters
+are module parameters, and a testbench may set the copies inside before en rises.
 
 The command bench model takes every parameter from block benches of the same run, at the corner.
 
@@ -234,7 +241,9 @@ The table gives the model's error against the whole oscillator on transistors (r
 
 | corner | f at code 0, transistors / model (MHz) | code 64 | code 127 | err_pct |
 |---|---|---|---|---|
-{{MODEL_ROWS}}
+| slow (-40 C, 1.08 V) | 4.2579 / 4.2530 | 3.1046 / 3.0984 | 2.4676 / 2.4658 | 0.20 |
+| tt (27 C, 1.2 V) | 5.2031 / 5.1876 | 3.7880 / 3.7749 | 3.0105 / 3.0037 | 0.35 |
+| fast (125 C, 1.32 V) | 6.3818 / 6.3604 | 4.6631 / 4.6448 | 3.7189 / 3.7150 | 0.39 |
 
 The temperature and supply coefficients of the model's terms default to zero. The model is
 therefore right at the point where its parameters were taken, and its drift over temperature and
@@ -242,13 +251,27 @@ supply has not been characterised.
 
 ## 9 Known limitations
 
-The figures below miss the project's own design targets (from the reviews of the plan) or a part of
-the check, and are kept on the pending list (signoff/pending). None of them is a row of the
-specification; the specification's rows are met in run A.
+The items below miss the project's own design targets, set by the reviews of the plan, or are parts
+of the check that were not run. They are kept on the pending list (signoff/pending). None of them
+is a row of the specification, and the specification's rows are met in run A. The figures are from
+run A and, for vth_settle, switch_overdrive and ota_hot_headroom, from the runs named in
+doc/design-notes.md, sections 12 and 13.
 
 | item | figure | target |
 |---|---|---|
-{{LIMITS}}
+| reversal_step: outp step at a current reversal | 1.93 mV at slow (tt 0.80, fast 0.40) | 1 mV |
+| decision_delay: t_d from threshold crossing to reversal | 5.63 ns at slow (tt 4.87, fast 4.62) | 2 ns |
+| decision_delay_spread: t_d over -40 to 125 C | 1.23 ns at slow (tt 1.02, fast 0.94) | 0.2 ns |
+| decision_delay_cmos: CMOS part of t_d | 1.65 ns at slow (tt 1.23, fast 0.89) | 0.5 ns |
+| integrator_lag: t_rec at the trim point | 5.63 ns at slow (tt 5.16, fast 4.61) | 3 ns |
+| integrator_lag_spread: change of t_rec over the nine points | 0.60% at slow (tt 0.59, fast 0.53) | 0.3% |
+| overshoot_spread: change of t_over over the nine points | 1.46% at slow (tt 0.87, fast 0.65) | 0.3% |
+| tail_sensitivity: f change with the OTA tail at 0.8 and 1.2 times | 0.93% at tt | 0.1% |
+| vth_settle: vth within 1 mV after a q edge, slow, 40 samples | 10.95 to 12.43 ns | 5 ns |
+| switch_overdrive: overdrive of the tap, reversal, reset and trim switches at ss, -40 C | under 150 mV on one half | 150 mV |
+| ota_hot_headroom: OTA Vds - Vdsat at 125 C, 1.08 V | 36 mV (NMOS sink, ff), 16 mV (PMOS cascode, ss, wcs) | 50 mV |
+| startup_ramp_1ms: first edge after a 1 ms supply ramp | not run: too long for a CI transient; the 2 us ramp is run | 10 us |
+| crossing_fs_delay: decision-path bench at fs, 27 C, 1.2 V | no operating point ('timestep too small'); the oscillator runs at fs | a figure |
 
 ## 10 Layout
 

@@ -353,3 +353,13 @@ With these, the dev runs gave err_pct 0.33% (tt, before the last fix), 0.20% (sl
 the threshold step in operation, 0.4% under the DC step I_thr*R_t (dV_switched in the bench's log),
 which leaves the model about 0.2% slow. The model's temperature and supply coefficients are zero:
 it is right at the point where its parameters were taken.
+
+## 16 The trim search on the model
+
+Three failures came up with the search and its benches, in Icarus runs on the model.
+
+| failure | cause | fix |
+|---|---|---|
+| a bench of 387 models in parallel grew to 21 GB | the model waited on en in a fork whose disabled branch Icarus 13 keeps until en changes, about 2.7 kB a half period | the model stops on en from a block of its own that disables the oscillating block; 20 ms of running now holds 8 MB |
+| a 100 ns pulse on win in a gap ended the search on code 31, 4% off, with no flag | the pulse was counted as a window of one clk edge | a window shorter than a quarter of the target is dropped (review finding V1) |
+| 2 of 1000 model dies end one code off the nearest (doc/records/search_dies.md) | each window's count lies within one count of f*W, so two counts compared may be 2 counts off where the rule allows a tie of one | none: the two dies miss by 1.46 counts at most, 0.07%, and the worst trimmed error over the 1000 dies is 0.238% |
