@@ -363,3 +363,19 @@ Three failures came up with the search and its benches, in Icarus runs on the mo
 | a bench of 387 models in parallel grew to 21 GB | the model waited on en in a fork whose disabled branch Icarus 13 keeps until en changes, about 2.7 kB a half period | the model stops on en from a block of its own that disables the oscillating block; 20 ms of running now holds 8 MB |
 | a 100 ns pulse on win in a gap ended the search on code 31, 4% off, with no flag | the pulse was counted as a window of one clk edge | a window shorter than a quarter of the target is dropped (review finding V1) |
 | 2 of 1000 model dies end one code off the nearest (doc/records/search_dies.md) | each window's count lies within one count of f*W, so two counts compared may be 2 counts off where the rule allows a tie of one | none: the two dies miss by 1.46 counts at most, 0.07%, and the worst trimmed error over the 1000 dies is 0.238% |
+
+## 17 CI time
+
+make check took 33.8 min on 8 cores in the CI run of commit 84ca168, against the 30 minutes that CI
+aims at. The run took 248 core-minutes, so even packed on 8 cores it needs 31 minutes, and the
+faults, which signoff runs after every bench, add 2.5 minutes at the end, most of it the search
+bench under its planted bug on one core. Bench bracket's 166 transients from power-up take about 70
+core-minutes.
+
+One attempt to cut it was run and not kept. Bracket and steps started from the biased, reset
+operating point, with supply and en high from t = 0 and run held low by .ic while the operating
+point is found. At tt that gave f0 5.2050 and f127 3.0087 MHz against 5.2049 and 3.0086 MHz from
+power-up, in 38 s against 53 s for the bench (dev runs). At slow, mismatch sample 3, code 127, the
+operating point failed with every method and step that run_point tries ("Transient op failed,
+timestep too small"), a sample that runs from power-up. CI time stays on the pending list
+(ci_time).
