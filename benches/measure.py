@@ -166,15 +166,28 @@ def value_at(times, values, time):
     return values[-1]
 
 
+def line_fit(xs, ys):
+    """Least-squares line: (slope, intercept, residual of largest magnitude, signed)."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError("a line needs two points or more, as many x as y")
+    if any(not math.isfinite(value) for value in list(xs) + list(ys)):
+        raise MeasureError("nan or infinity in a line fit")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError("a line fit needs two different x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    intercept = mean_y - slope * mean_x
+    residuals = [y - (intercept + slope * x) for x, y in zip(xs, ys)]
+    return slope, intercept, max(residuals, key=abs)
+
+
 def _line(times, values, start, stop, samples=8):
     """Least-squares line through evenly spaced samples between start and stop."""
     points = [start + (stop - start) * index / (samples - 1) for index in range(samples)]
-    heights = [value_at(times, values, point) for point in points]
-    mean_t = sum(points) / samples
-    mean_v = sum(heights) / samples
-    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(points, heights)) / sum(
-        (t - mean_t) ** 2 for t in points)
-    return slope, mean_v - slope * mean_t
+    slope, intercept, _ = line_fit(points, [value_at(times, values, point) for point in points])
+    return slope, intercept
 
 
 def reversal_steps(times, values, edges, gap, span):

@@ -15,13 +15,14 @@ nearest code.
 import concurrent.futures
 import pathlib
 import re
-import subprocess
 import sys
 
 import measure
 import model_params
 import netlist
 import oscillator
+import search_tb
+import startup
 
 CODES = (0, 64, 127)
 TRIM_TEMP = 27.0
@@ -33,10 +34,8 @@ WORKERS = 2
 EDGES = 4
 SETTLED_PERIODS = 2
 MAX_STEP_NS = 4.0
-# tester window of the trim search, and its count target at 4.00 MHz
+# tester window of the trim search
 WINDOW_S = 500e-6
-TARGET_COUNT = 2000
-RUN_LEVEL = 0.5            # share of vdd where run counts as released
 TB_SOURCES = ("benches/model_tb.sv", "model/pc_model.sv", "rtl/pc_search.sv")
 TB_PARAMETERS = ("I_RAMP", "I_THR", "R_T", "C0", "CU", "CP", "S_SLOW", "T_D_SLOW", "S_FAST",
                  "T_D_FAST", "T_REC_0", "T_REC_64", "T_REC_127", "G_0", "G_64", "G_127", "T_RUN")
@@ -57,10 +56,7 @@ def settled_frequency(waves, vdd):
 
 def release_time(waves, vdd):
     """Time from en rising to run rising, s."""
-    released = measure.crossings(waves[0], waves[5], RUN_LEVEL * vdd, "rise")
-    if not released:
-        raise measure.MeasureError("run never rises")
-    return released[0] - oscillator.EN_RISE
+    return startup.run_rise(waves, vdd) - oscillator.EN_RISE
 
 
 # ---------------------------------------------------------------- model
@@ -79,23 +75,18 @@ def run_model(folder, parameters, temp, vdd, search):
     Returns the parsed output of benches/model_tb.sv."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "model_tb.vvp"
     overrides = [f"-Pmodel_tb.{name}={value:.9e}" for name, value in parameters.items()]
     overrides += [f"-Pmodel_tb.TEMP={temp:.6g}", f"-Pmodel_tb.VDD={vdd:.6g}",
                   f"-Pmodel_tb.SEARCH={1 if search else 0}",
                   f"-Pmodel_tb.WINDOW_NS={WINDOW_S * 1e9:.6g}"]
-    sources = [str(oscillator.ROOT / name) for name in TB_SOURCES]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary)]
-                                 + overrides + sources, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode:
-        raise measure.MeasureError(f"iverilog failed: {compile_run.stderr.strip()[-400:]}")
-    simulation = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
-                                cwd=folder)
-    (folder / "vvp.log").write_text(simulation.stdout + simulation.stderr)
-    if simulation.returncode:
-        raise measure.MeasureError(f"vvp failed: {simulation.stderr.strip()[-400:]}")
-    return parse_model_output(simulation.stdout, search)
+    try:
+        returncode, text = search_tb.simulate(folder, defines=overrides, sources=TB_SOURCES,
+                                              top="model_tb")
+    except search_tb.BenchError as error:
+        raise measure.MeasureError(str(error)) from error
+    if returncode:
+        raise measure.MeasureError(f"vvp exited with {returncode} in {folder}")
+    return parse_model_output(text, search)
 
 
 def parse_model_output(text, search):
@@ -205,7 +196,7 @@ def main():
     print(f"t_run_us = {t_run * 1e6:.4f}")
     print(f"t_first_model_us = {own['first_us']:.4f}")
     print(f"nearest_code = {nearest}")
-    print(f"search_code = {trim['search']['code']}")
+    print(f"search_code = {found}")
     print(f"search_flags = {trim['search']['too_slow'] + trim['search']['too_fast']}")
     print(f"err_pct = {error_pct(own['f'], f_transistor):.4f}")
     print(f"search_miss = {miss}")

@@ -79,16 +79,9 @@ def read_figures(output, names):
 
 def fixed_cap_size(text, cell="pc_cap", name="xc0"):
     """(w, l) as written on the cap_cmim instance `name` of subcircuit `cell`."""
-    inside, seen = False, False
-    for line in netlist.logical_lines(text):
+    for line in netlist.body(text, cell):
         words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            inside, seen = True, True
-            continue
-        if head.startswith(".ends") and inside:
-            inside = False
-        if not inside or head != name:
+        if words[0].lower() != name:
             continue
         if "cap_cmim" not in (word.lower() for word in words):
             raise netlist.NetlistError(f"{cell} {name} is not a cap_cmim: {line}")
@@ -96,29 +89,10 @@ def fixed_cap_size(text, cell="pc_cap", name="xc0"):
         if "w" not in sizes or "l" not in sizes:
             raise netlist.NetlistError(f"{cell} {name} has no w and l: {line}")
         return sizes["w"], sizes["l"]
-    if not seen:
-        raise netlist.NetlistError(f"subcircuit {cell} not found")
     raise netlist.NetlistError(f"{cell} has no {name}")
 
 
 # ---------------------------------------------------------------- arithmetic
-def line_fit(xs, ys):
-    """Least-squares line: (slope, intercept, residual of largest magnitude, signed)."""
-    if len(xs) != len(ys) or len(xs) < 2:
-        raise measure.MeasureError("a line needs two points or more, as many x as y")
-    if any(not math.isfinite(value) for value in list(xs) + list(ys)):
-        raise measure.MeasureError("nan or infinity in a line fit")
-    mean_x = sum(xs) / len(xs)
-    mean_y = sum(ys) / len(ys)
-    spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread == 0:
-        raise measure.MeasureError("a line fit needs two different x")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    intercept = mean_y - slope * mean_x
-    residuals = [y - (intercept + slope * x) for x, y in zip(xs, ys)]
-    return slope, intercept, max(residuals, key=abs)
-
-
 def transcapacitance(frequency, current):
     """C from the current into the held plate for 1 V of AC on the other."""
     if not frequency > 0:
@@ -135,7 +109,7 @@ def array_terms(by_code, fixed):
     if 0 not in by_code or len(by_code) < 3:
         raise measure.MeasureError("C(k) needs code 0 and two more codes")
     codes = sorted(by_code)
-    slope, _, residual = line_fit(codes, [by_code[code] for code in codes])
+    slope, _, residual = measure.line_fit(codes, [by_code[code] for code in codes])
     if not slope > 0:
         raise measure.MeasureError("C(k) does not rise with the code")
     return {"c0": fixed, "cu": slope, "cp": by_code[0] - fixed, "residual": residual}
@@ -179,7 +153,7 @@ def ramp_line(times, outp, start, stop):
     to stop, up to RAMP_GUARD before stop, and the line's value at stop."""
     first, last = stop - RAMP_SHARE * (stop - start), stop - RAMP_GUARD
     points = [first + (last - first) * index / (RAMP_SAMPLES - 1) for index in range(RAMP_SAMPLES)]
-    slope, intercept, _ = line_fit(points, [measure.value_at(times, outp, point) for point in points])
+    slope, intercept, _ = measure.line_fit(points, [measure.value_at(times, outp, point) for point in points])
     return slope, intercept + slope * stop
 
 
@@ -417,17 +391,7 @@ def open_top(top_text, cells_text):
     missing = [port for port in LATCH_DRIVES if port not in latch_ports]
     if missing:
         raise netlist.NetlistError("pc_latch has no port " + ", ".join(missing))
-    body, inside = [], False
-    for line in netlist.logical_lines(top_text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == "pc_top":
-            inside = True
-            continue
-        if head.startswith(".ends") and inside:
-            break
-        if inside:
-            body.append(words)
+    body = [line.split() for line in netlist.body(top_text, "pc_top")]
     if not body:
         raise netlist.NetlistError("no pc_top body")
     lines, latches = [], 0

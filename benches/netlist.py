@@ -38,10 +38,9 @@ def subckt_ports(text, cell):
     raise NetlistError(f"subcircuit {cell} not found")
 
 
-def devices(text, cell):
-    """MOS devices of subcircuit `cell`: a list of dicts with name, model and
-    nets d, g, s, b (lower case)."""
-    found, inside, seen = [], False, False
+def body(text, cell):
+    """Logical lines of subcircuit `cell` between its .subckt and .ends."""
+    lines, inside, seen = [], False, False
     for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
@@ -51,7 +50,20 @@ def devices(text, cell):
         if head.startswith(".ends") and inside:
             inside = False
             continue
-        if not inside or head.startswith("."):
+        if inside:
+            lines.append(line)
+    if not seen:
+        raise NetlistError(f"subcircuit {cell} not found")
+    return lines
+
+
+def devices(text, cell):
+    """MOS devices of subcircuit `cell`: a list of dicts with name, model and
+    nets d, g, s, b (lower case)."""
+    found = []
+    for line in body(text, cell):
+        words = line.split()
+        if words[0].startswith("."):
             continue
         nets_and_model = [word for word in words[1:] if "=" not in word]
         models = [word.lower() for word in nets_and_model if word.lower() in MOS_MODELS]
@@ -61,8 +73,6 @@ def devices(text, cell):
             raise NetlistError(f"device line with too few nets: {line}")
         d, g, s, b = (net.lower() for net in nets_and_model[:4])
         found.append({"name": words[0].lower(), "model": models[0], "d": d, "g": g, "s": s, "b": b})
-    if not seen:
-        raise NetlistError(f"subcircuit {cell} not found")
     if not found:
         raise NetlistError(f"subcircuit {cell} has no MOS device")
     return found

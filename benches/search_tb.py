@@ -65,8 +65,9 @@ def figures(returncode, text, least_cases=CASES):
 
 # ---------------------------------------------------------------- run
 def simulate(folder, defines=(), plusargs=(), sources=SOURCES, top=TOP):
-    """Compiles and runs the bench in folder; returns (exit status, log text)."""
-    binary = folder / "search_tb.vvp"
+    """Compiles and runs the bench top in folder; returns (exit status, log
+    text).  The binary and the log are named after top."""
+    binary = folder / f"{top}.vvp"
     compile_command = ["iverilog", "-g2012", "-s", top, "-o", str(binary), *defines,
                        *(str(ROOT / source) for source in sources)]
     compiled = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True)
@@ -74,7 +75,7 @@ def simulate(folder, defines=(), plusargs=(), sources=SOURCES, top=TOP):
         raise BenchError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
     ran = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder,
                          capture_output=True, text=True)
-    (folder / "search_tb.log").write_text(ran.stdout + ran.stderr)
+    (folder / f"{top}.log").write_text(ran.stdout + ran.stderr)
     return ran.returncode, ran.stdout
 
 

@@ -7,7 +7,7 @@ into a table of f against code at every corner and its plot.
     python3 doc/record_model.py RUN_FOLDER TABLE.md PLOT.png [RUN_NAME]
 
 RUN_FOLDER holds spec/model/CORNER/, each with the model at every code
-(model_corner/vvp.log) and the transistor points (command.log).
+(model_corner/model_tb.log) and the transistor points (command.log).
 """
 import pathlib
 import re
@@ -25,7 +25,7 @@ FIGURE = re.compile(r"^(f(\d+)_transistor_mhz|err_pct|nearest_code|search_code) 
 
 def corner_record(folder):
     sweep, figures, transistors = {}, {}, {}
-    for line in (folder / "model_corner" / "vvp.log").read_text().splitlines():
+    for line in (folder / "model_corner" / "model_tb.log").read_text().splitlines():
         match = SWEEP.match(line.strip())
         if match:
             sweep[int(match.group(1))] = float(match.group(2))

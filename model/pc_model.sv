@@ -92,24 +92,29 @@ module pc_model #(
     return 1.0 + tc1 * dt + tc2 * dt * dt + vc * (volts - V_REF);
   endfunction
 
-  // T/2 = dV/S + t_over + t_rec, in s
-  function automatic real half_period(input int code, input real kelvin, input real volts);
-    real dv, s, t_over, t_rec;
-    dv     = i_thr * r_t;
-    s      = slope(code);
-    t_over = 2.0 * decision_delay(s) * drift(T_D_TC1, 0.0, T_D_VC, kelvin, volts);
-    t_rec  = lag(code) * drift(T_REC_TC1, 0.0, T_REC_VC, kelvin, volts);
-    return dv / s * drift(RATIO_TC1, RATIO_TC2, RATIO_VC, kelvin, volts) + t_over + t_rec;
+  // the three terms of a half period at the present code, temperature and supply, in s
+  function automatic real ramp(input int code, input real kelvin, input real volts);
+    return i_thr * r_t / slope(code) * drift(RATIO_TC1, RATIO_TC2, RATIO_VC, kelvin, volts);
   endfunction
 
-  // T/2 of the first ramp, which starts from outp = vcmo, half a step away
+  function automatic real delay(input int code, input real kelvin, input real volts);
+    return decision_delay(slope(code)) * drift(T_D_TC1, 0.0, T_D_VC, kelvin, volts);
+  endfunction
+
+  function automatic real recovery(input int code, input real kelvin, input real volts);
+    return lag(code) * drift(T_REC_TC1, 0.0, T_REC_VC, kelvin, volts);
+  endfunction
+
+  // T/2 = dV/S + t_over + t_rec, with t_over = 2*t_d
+  function automatic real half_period(input int code, input real kelvin, input real volts);
+    return ramp(code, kelvin, volts) + 2.0 * delay(code, kelvin, volts)
+           + recovery(code, kelvin, volts);
+  endfunction
+
+  // the first ramp starts from outp = vcmo, half a step away
   function automatic real first_half(input int code, input real kelvin, input real volts);
-    real dv, s;
-    dv = i_thr * r_t;
-    s  = slope(code);
-    return 0.5 * dv / s * drift(RATIO_TC1, RATIO_TC2, RATIO_VC, kelvin, volts)
-           + decision_delay(s) * drift(T_D_TC1, 0.0, T_D_VC, kelvin, volts)
-           + lag(code) * drift(T_REC_TC1, 0.0, T_REC_VC, kelvin, volts);
+    return 0.5 * ramp(code, kelvin, volts) + delay(code, kelvin, volts)
+           + recovery(code, kelvin, volts);
   endfunction
 
   // ---------------------------------------------------------------- behaviour

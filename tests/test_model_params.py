@@ -151,7 +151,7 @@ def test_bench_drives_first_reversal_at_half_h():
 
 # ---------------------------------------------------------------- line and capacitance
 def test_line_fit_returns_slope_intercept_and_worst_residual():
-    slope, intercept, residual = model_params.line_fit([0, 1, 2, 3], [1.0, 3.0, 5.0, 7.0])
+    slope, intercept, residual = measure.line_fit([0, 1, 2, 3], [1.0, 3.0, 5.0, 7.0])
     assert (slope, intercept) == pytest.approx((2.0, 1.0))
     assert residual == pytest.approx(0.0, abs=1e-12)
 
@@ -162,16 +162,16 @@ def test_worst_residual_is_picked_in_either_order_and_keeps_its_sign():
     for bumps, worst in (((0.5, 0.5, -2.5, 1.5), -2.5), ((1.5, -2.5, 0.5, 0.5), -2.5),
                          ((-0.5, -0.5, 2.5, -1.5), 2.5), ((-1.5, 2.5, -0.5, -0.5), 2.5)):
         ys = [4.0 + 0.03 * x + bump for x, bump in zip(xs, bumps)]
-        slope, intercept, residual = model_params.line_fit(xs, ys)
+        slope, intercept, residual = measure.line_fit(xs, ys)
         assert (slope, intercept) == pytest.approx((0.03, 4.0))
         assert residual == pytest.approx(worst)
 
 
 def test_line_fit_refuses_one_x():
     with pytest.raises(measure.MeasureError):
-        model_params.line_fit([5, 5, 5], [1, 2, 3])
+        measure.line_fit([5, 5, 5], [1, 2, 3])
     with pytest.raises(measure.MeasureError):
-        model_params.line_fit([1, 2], [1.0])
+        measure.line_fit([1, 2], [1.0])
 
 
 def test_capacitance_from_a_known_current():
