@@ -115,6 +115,22 @@ def accuracy_pct(frequencies, target=TARGET_MHZ):
     return max(abs(error_pct(value, target)) for value in frequencies)
 
 
+def worst_change(frequency_by_point, trimmed):
+    """The point whose frequency changes most from the trimmed one, and that
+    change in percent, signed."""
+    if not frequency_by_point:
+        raise MeasureError("no points for a worst change")
+    point = max(sorted(frequency_by_point), key=lambda key: abs(error_pct(frequency_by_point[key], trimmed)))
+    return point, error_pct(frequency_by_point[point], trimmed)
+
+
+def shift_pct(first, second, trimmed):
+    """Difference of two frequencies in percent of the trimmed one (magnitude)."""
+    if trimmed <= 0:
+        raise MeasureError("trimmed frequency must be positive")
+    return abs(first - second) / trimmed * 100.0
+
+
 def steps_pct(frequency_by_code, pairs):
     """Frequency decrease in percent from code a to code b for each (a, b)."""
     steps = []
@@ -330,7 +346,7 @@ def largest_spread(groups):
 
 # ---------------------------------------------------------------- half-period split
 THRESHOLD_LEAD = 2e-9      # vth is read this long before each decision
-RAMP_FIT = (0.6, 0.95)     # share of the way from an extreme to the next threshold crossing
+RAMP_FIT = (0.6, 0.95)     # share of the way from an extreme to the next decision
 RAMP_SAMPLES = 16
 SPLIT_TOLERANCE = 0.01     # half periods from extremes and from decisions agree this closely
 
@@ -391,11 +407,17 @@ def half_period_split(times, outp, vth, q, vdd, lead=THRESHOLD_LEAD):
     half period runs from the outp extreme after one decision to the extreme
     after the next.  dV is the step of vth read `lead` before the two
     decisions, S the slope of a line fitted to outp on the straight part
-    before it crosses the new threshold, and t_over the two overshoots past
-    the thresholds over S; t_rec is the rest.  Every figure is averaged over
-    the rising and over the falling half periods, then between the two.
-    The extremes are read as sampled, so a fast kick of the reversal
-    switches in the sense of travel counts in t_over, not in t_rec."""
+    between the first extreme and the next decision, and t_over the two
+    overshoots past the thresholds over S; t_rec is the rest.  Every figure
+    is averaged over the rising and over the falling half periods, then
+    between the two.  The extremes are read as sampled, so a fast kick of
+    the reversal switches in the sense of travel counts in t_over, not in
+    t_rec.
+
+    The overshoots are signed.  A comparator offset moves both thresholds
+    the same way, so outp may turn short of one (a negative overshoot) and
+    pass the other by as much more; their sum stays the decision delay's
+    share and must be positive."""
     check_record(times, outp, vth, q)
     decisions = [(time, sense) for time, sense in edges(times, q, vdd / 2) if time - lead >= times[0]]
     if len(decisions) < 4:
@@ -433,17 +455,12 @@ def half_period_split(times, outp, vth, q, vdd, lead=THRESHOLD_LEAD):
             raise MeasureError(f"vth steps against q at the decision at {decisions[k + 1][0]:.4g} s")
         over_start = sign * (levels[k] - outp[start])
         over_stop = sign * (outp[stop] - levels[k + 1])
-        if over_start <= 0 or over_stop <= 0:
-            raise MeasureError(f"outp turns before it passes the threshold near "
-                               f"{times[start if over_start <= 0 else stop]:.4g} s")
+        if over_start + over_stop <= 0:
+            raise MeasureError(f"outp turns before it passes both thresholds in the half period from "
+                               f"{times[start]:.4g} s")
 
-        # slope on the straight part before the new threshold
-        end = next(index for index in range(stop, -1, -1) if times[index] <= decisions[k + 1][0])
-        found = crossings(times[start:end + 1], outp[start:end + 1], levels[k + 1], direction)
-        if not found:
-            raise MeasureError(f"outp does not {direction} through vth before the decision at "
-                               f"{decisions[k + 1][0]:.4g} s")
-        span = found[-1] - times[start]
+        # slope on the straight part, up to the next decision or the next extreme
+        span = min(decisions[k + 1][0], times[stop]) - times[start]
         fitted, _ = _line(times, outp, times[start] + RAMP_FIT[0] * span, times[start] + RAMP_FIT[1] * span,
                           RAMP_SAMPLES)
         slope = sign * fitted

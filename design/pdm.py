@@ -61,7 +61,6 @@ FOLD = 0.86              # PMOS folding source keeps 0.22 V, the cascode 0.21 V
 SINK = 0.24              # NMOS sink keeps 0.24 V, the cascode 0.31 V
 TAIL = 0.31              # input pair source; Vgs 0.39 V
 CMFB_TAIL = 0.22         # CMFB pair source; Vgs 0.38 V
-CM_LO = FOLD             # CMFB load drain, under a cascode at the PMOS cascode's density
 
 
 class Role:
@@ -99,17 +98,13 @@ class Role:
         return "sg13_lv_nmos" if self.kind == "n" else "sg13_lv_pmos"
 
 
-def roles(cascoded=None):
+def roles():
     """Every device role of pc_ota at its assigned potentials.
 
     Mirrors repeat one finger of their reference role (unit), so that the
-    narrow-width shift of the threshold is the same in every copy.  cascoded
-    tells whether the CMFB loads sit under cascodes; None reads it from
-    ip/pc_ota.spice.
+    narrow-width shift of the threshold is the same in every copy.
     """
-    if cascoded is None:
-        cascoded = cmfb_cascoded()
-    all_roles = [
+    return [
         # output branch, from the output inward
         Role("fold_source", "p", 0.5, 30e-6, VDD, FOLD, unit="cmfb_load", count=6,
              device="xm_fold_p", about="PMOS folding source, gate cmi"),
@@ -129,11 +124,8 @@ def roles(cascoded=None):
         Role("tail", "n", 1.0, 20e-6, 0.0, TAIL, unit="bias_diode", count=4,
              device="xm_tail", about="input tail, gate vbn"),
         # common-mode feedback
-        Role("cmfb_load", "p", 0.5, 15e-6, VDD, CM_LO if cascoded else None, count=3,
-             diode=not cascoded, device="xm_cm_load",
+        Role("cmfb_load", "p", 0.5, 15e-6, VDD, None, count=3, diode=True, device="xm_cm_load",
              about="CMFB load, gate cmo, half the folding source"),
-        Role("cmfb_cascode", "p", 0.5, 15e-6, CM_LO, None, unit="p_cascode", count=3,
-             device="xm_cm_lcas", about="CMFB load cascode, gate vbp_cascode"),
         Role("cmfb_pair", "n", 1.0, 15e-6, CMFB_TAIL, None, gate=VCMO, device="xm_cm_ref",
              about="CMFB pair, gates vcmo and the sense node"),
         Role("cmfb_tail", "n", 1.0, 30e-6, 0.0, CMFB_TAIL, unit="bias_diode", count=6,
@@ -155,22 +147,13 @@ def roles(cascoded=None):
         Role("pbias_sink", "n", 1.0, IOTA, 0.0, None, unit="bias_diode", count=1,
              device="xm_pbias_sink", feed="iota", about="flat finger at vbp_cascode, gate vbf"),
     ]
-    return [role for role in all_roles if cascoded or role.name != "cmfb_cascode"]
-
-
-def cmfb_cascoded(text=None):
-    """Whether ip/pc_ota.spice (or text) puts a cascode under the CMFB load."""
-    if text is None:
-        text = (spice.ROOT / "ip" / "pc_ota.spice").read_text()
-    return re.search(r"^xm_cm_lcas\s", text, re.M) is not None
 
 
 # roles that take the gate of another role
 SIZING_GATES = {
     "n_sink": "bias_diode", "tail": "bias_diode", "cmfb_tail": "bias_diode",
     "pbias_gm": "bias_diode", "flat_diode": "bias_diode", "pbias_ref": "bias_diode",
-    "pbias_sink": "bias_diode", "fold_source": "cmfb_load", "cmfb_cascode": "p_cascode",
-    "boost_load": "pbias_diode",
+    "pbias_sink": "bias_diode", "fold_source": "cmfb_load", "boost_load": "pbias_diode",
 }
 CHECK_GATES = {
     "n_sink": "bias_diode", "tail": "bias_diode", "cmfb_tail": "bias_diode",
@@ -180,8 +163,8 @@ CHECK_GATES = {
 
 # roles whose drain is a node of the bias network
 DRAIN_NODES = {
-    "cmfb_pair": "cmo", "cmfb_cascode": "cmo", "pbias_ref": "vbp_diode",
-    "pbias_gm": "pbias_t", "pbias_sink": "vbp_cascode", "boost": "ncg", "boost_load": "ncg",
+    "cmfb_pair": "cmo", "pbias_ref": "vbp_diode", "pbias_gm": "pbias_t",
+    "pbias_sink": "vbp_cascode", "boost": "ncg", "boost_load": "ncg",
 }
 
 
@@ -750,11 +733,11 @@ def gate_entry(role, drain=None, gate=None):
 
 
 # roles whose gate is solved at the corner; the others share one of these gates
-SOLVED = ("bias_diode", "flat_diode", "cmfb_load", "cmfb_cascode", "p_cascode", "n_cascode",
-          "input", "cmfb_pair", "pbias_diode", "string_diode", "boost")
+SOLVED = ("bias_diode", "flat_diode", "cmfb_load", "p_cascode", "n_cascode", "input",
+          "cmfb_pair", "pbias_diode", "string_diode", "boost")
 # The cascodes and the pairs are solved with the gate held and the source moving, so
 # that each one is solved at its own source, not at the source of the round before.
-GATE_NODES = {"p_cascode": "vbp_cascode", "cmfb_cascode": "vbp_cascode"}
+GATE_NODES = {"p_cascode": "vbp_cascode"}
 # diodes and the boost device carry what their fingers carry at the fingers' own drains
 FED_BY = {"string_diode": ("pbias_sink", "pbias_gm"), "pbias_diode": ("pbias_ref",),
           "boost": ("boost_load",)}
@@ -772,8 +755,7 @@ def check(bias):
     for step in range(ROUNDS):
         all_roles = corner_roles(bias, fingers)
         by_name = {role.name: role for role in all_roles}
-        entries = [gate_entry(by_name[name], gate=held_gate(by_name[name]))
-                   for name in SOLVED if name in by_name]
+        entries = [gate_entry(by_name[name], gate=held_gate(by_name[name])) for name in SOLVED]
         gates = solve_gates(entries, f"check{step}")
         vgs_of.update(gates)
         share_gates(CHECK_GATES)
@@ -851,23 +833,20 @@ def bias_network(gates, fingers, unit, top, bottom):
     drop_top, drop_bottom = string_drops(top, bottom, fingers["pbias_sink"], fingers["pbias_gm"],
                                          unit)
     cascode = string - drop_top - drop_bottom
-    cmo = VDD - gates["cmfb_load"]
-    # without a cascode the CMFB load is a diode, its drain on cmo
-    cm_lo = cascode + gates["cmfb_cascode"] if "cmfb_cascode" in gates else cmo
     return {"vbp_diode": VDD - gates["pbias_diode"], "vbp_string": string,
             "pbias_t": string - drop_top, "vbp_cascode": cascode,
-            "fold": cascode + gates["p_cascode"], "cm_lo": cm_lo, "cmo": cmo, "sink": gates["boost"],
+            "fold": cascode + gates["p_cascode"], "cmo": VDD - gates["cmfb_load"],
+            "sink": gates["boost"],
             "ncg": gates["boost"] + gates["n_cascode"], "tail": VCMI - gates["input"],
             "cmfb_tail": VCMO - gates["cmfb_pair"]}
 
 
 def settle(found):
     """Take the new potentials; return the largest move from the present ones."""
-    global FOLD, SINK, TAIL, CMFB_TAIL, CM_LO
-    present = dict(nodes, fold=FOLD, sink=SINK, tail=TAIL, cmfb_tail=CMFB_TAIL, cm_lo=CM_LO)
+    global FOLD, SINK, TAIL, CMFB_TAIL
+    present = dict(nodes, fold=FOLD, sink=SINK, tail=TAIL, cmfb_tail=CMFB_TAIL)
     moved = settle_nodes(found, present)
-    FOLD, SINK, TAIL, CMFB_TAIL, CM_LO = (found[name] for name in
-                                          ("fold", "sink", "tail", "cmfb_tail", "cm_lo"))
+    FOLD, SINK, TAIL, CMFB_TAIL = (found[name] for name in ("fold", "sink", "tail", "cmfb_tail"))
     return moved
 
 
@@ -884,11 +863,10 @@ def write_check(all_roles, bias):
                  f"pc_runit {bias['unit'] / 1e3:.2f} kohm")
     lines.append(f"# levels: tap_lo {TAP_LO:.3f}  vcmo {VCMO:.3f}  tap_hi {TAP_HI:.3f}  vcmi {VCMI:.3f}  "
                  f"outputs {OUT_LO:.3f} to {OUT_HI:.3f}")
-    cm_lo = f"cm_lo {CM_LO:.3f}  " if any(role.name == "cmfb_cascode" for role in all_roles) else ""
     lines.append(f"# vbn {vgs_of['bias_diode']:.3f}  vbf {vgs_of['flat_diode']:.3f}  "
                  f"cmi {nodes['cmo']:.3f}  vbp_diode {nodes['vbp_diode']:.3f}  "
                  f"vbp_string {nodes['vbp_string']:.3f}  pbias_t {nodes['pbias_t']:.3f}  "
-                 f"vbp_cascode {nodes['vbp_cascode']:.3f}  {cm_lo}sink drain {SINK:.3f}  "
+                 f"vbp_cascode {nodes['vbp_cascode']:.3f}  sink drain {SINK:.3f}  "
                  f"ncg {nodes['ncg']:.3f}")
     lines.append(f"# string: {top:.2f} unit at {(sink + gm) * 1e6:.2f} uA drops {drop_top:.3f} V, "
                  f"{bottom:.2f} units at {sink * 1e6:.2f} uA drop {drop_bottom:.3f} V; "

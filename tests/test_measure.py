@@ -106,11 +106,29 @@ def test_accuracy_in_either_order():
     assert measure.accuracy_pct([3.90, 4.02]) == pytest.approx(2.5)
 
 
+def test_worst_change_keeps_its_point_and_sign_in_either_order():
+    cold, hot = (-40.0, 1.08), (125.0, 1.32)
+    assert measure.worst_change({cold: 3.94, hot: 4.02}, 4.0) == (cold, pytest.approx(-1.5))
+    assert measure.worst_change({hot: 4.02, cold: 3.94}, 4.0) == (cold, pytest.approx(-1.5))
+    assert measure.worst_change({cold: 3.98, hot: 4.06}, 4.0) == (hot, pytest.approx(1.5))
+    assert measure.worst_change({hot: 4.06, cold: 3.98}, 4.0) == (hot, pytest.approx(1.5))
+    assert measure.worst_change({hot: 4.12}, 4.1)[1] == pytest.approx(0.4878, abs=1e-4)
+
+
+def test_shift_is_a_magnitude_of_the_trimmed_frequency():
+    assert measure.shift_pct(4.05, 4.0, 4.1) == pytest.approx(1.2195, abs=1e-4)
+    assert measure.shift_pct(4.0, 4.05, 4.1) == pytest.approx(1.2195, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.shift_pct(4.0, 4.05, 0.0)
+
+
 def test_empty_lists_fail():
     with pytest.raises(measure.MeasureError):
         measure.drift_pct([], 4.0)
     with pytest.raises(measure.MeasureError):
         measure.accuracy_pct([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_change({}, 4.0)
 
 
 def test_steps_are_decreases_with_sign():
@@ -529,22 +547,24 @@ def pwl_at(points, time):
 
 
 def relaxation(slope_rise=0.9e6, slope_fall=0.9e6, over_high=5e-3, over_low=5e-3, rec_rise=8e-9, rec_fall=8e-9,
-               cycles=4, delay=2e-9, late=None, glitch=None, tap_hi=0.65, tap_lo=0.55, vdd=1.2, step=0.5e-9):
+               cycles=4, delay=2e-9, late=None, glitch=None, tap_hi=0.65, tap_lo=0.55, vdd=1.2, step=0.5e-9,
+               offset=0.0):
     """times, outp, vth, q and clk of an ideal oscillator: outp holds flat
-    for t_rec after each reversal, then ramps through the threshold to a
-    known overshoot, where it reverses.  It starts at a minimum with q high.
-    q switches `delay` after each threshold crossing (plus late[k] at
-    decision k), vth 0.2 ns after q.  glitch = k flips q back 3 ns after
-    decision k and again 3 ns later."""
+    for t_rec after each reversal, then ramps toward the threshold to a
+    known signed overshoot past it, where it reverses.  It starts at a
+    minimum with q high.  q switches `delay` after each crossing of the
+    threshold plus offset (plus late[k] at decision k), vth 0.2 ns after q.
+    glitch = k flips q back 3 ns after decision k and again 3 ns later."""
     late = late or {}
     outp = [(0.0, tap_lo - over_low)]
     decisions, time = [], 0.0
     for _ in range(cycles):
-        for slope, over_start, over_stop, rec, level in ((slope_rise, over_low, over_high, rec_rise, tap_hi),
-                                                           (slope_fall, over_high, over_low, rec_fall, tap_lo)):
+        for slope, over_start, over_stop, rec, level, sense in (
+                (slope_rise, over_low, over_high, rec_rise, tap_hi, 1.0),
+                (slope_fall, over_high, over_low, rec_fall, tap_lo, -1.0)):
             time += rec
             outp.append((time, outp[-1][1]))
-            crossing = time + (tap_hi - tap_lo + over_start) / slope
+            crossing = time + (tap_hi - tap_lo + over_start + sense * offset) / slope
             time += (tap_hi - tap_lo + over_start + over_stop) / slope
             outp.append((time, level + (over_stop if level == tap_hi else -over_stop)))
             decisions.append(crossing + delay + late.get(len(decisions), 0.0))
@@ -623,6 +643,58 @@ def test_split_does_not_depend_on_the_decision_delay():
     late = measure.half_period_split(*relaxation(delay=4e-9)[:4], 1.2)
     assert late.t_over == pytest.approx(early.t_over, rel=1e-9)
     assert late.t_rec == pytest.approx(early.t_rec, rel=1e-6)
+
+
+# a comparator offset of 6 mV and 4 mV of delay overshoot: outp turns 2 mV short of one tap
+OFFSET = [dict(offset=6e-3, over_high=10e-3, over_low=-2e-3),
+          dict(offset=-6e-3, over_high=-2e-3, over_low=10e-3)]
+
+
+@pytest.mark.parametrize("order", [dict(slope_rise=0.8e6, slope_fall=1.2e6, rec_rise=9e-9, rec_fall=5e-9),
+                                   dict(slope_rise=1.2e6, slope_fall=0.8e6, rec_rise=5e-9, rec_fall=9e-9)])
+@pytest.mark.parametrize("die", OFFSET)
+def test_split_of_a_die_with_an_offset_in_either_sign(die, order):
+    shape = dict(order, over_high=die["over_high"], over_low=die["over_low"])
+    times, outp, vth, q, _ = relaxation(offset=die["offset"], **shape)
+    split = measure.half_period_split(times, outp, vth, q, 1.2)
+    dv_s, t_over, t_rec, half_period = expected_split(**shape)
+    assert split.dv == pytest.approx(0.1, rel=1e-9)
+    assert split.slope == pytest.approx(1.0e6, rel=1e-9)
+    assert split.dv_s == pytest.approx(dv_s, rel=1e-9)
+    assert split.t_over == pytest.approx(t_over, rel=1e-9)
+    assert split.t_rec == pytest.approx(t_rec, rel=1e-6)
+    assert split.half_period == pytest.approx(half_period, rel=1e-9)
+    assert split.overshoot_high == pytest.approx(die["over_high"], rel=1e-9)
+    assert split.overshoot_low == pytest.approx(die["over_low"], rel=1e-9)
+    assert split.half_periods == 6
+
+
+def test_split_of_a_die_near_the_first_cut_at_slow():
+    # 100 mV at 0.93 mV/ns, +10.3 and -1.1 mV past the taps, 5.6 ns of lag: 107.53 + 9.89 + 5.6 ns
+    shape = dict(slope_rise=0.93e6, slope_fall=0.93e6, over_high=10.3e-3, over_low=-1.1e-3,
+                 rec_rise=5.6e-9, rec_fall=5.6e-9)
+    split = measure.half_period_split(*relaxation(offset=5.7e-3, **shape)[:4], 1.2)
+    assert split.dv_s * 1e9 == pytest.approx(107.53, abs=0.01)
+    assert split.t_over * 1e9 == pytest.approx(9.89, abs=0.01)
+    assert split.t_rec * 1e9 == pytest.approx(5.60, abs=0.01)
+    assert split.overshoot_low * 1e3 == pytest.approx(-1.1, abs=1e-6)
+
+
+def test_split_does_not_depend_on_the_offset():
+    centred = measure.half_period_split(*relaxation(over_high=4e-3, over_low=4e-3)[:4], 1.2)
+    for offset in (-6e-3, 6e-3):
+        die = measure.half_period_split(*relaxation(offset=offset, over_high=4e-3 + offset,
+                                                    over_low=4e-3 - offset)[:4], 1.2)
+        assert die.t_over == pytest.approx(centred.t_over, rel=1e-9)
+        assert die.t_rec == pytest.approx(centred.t_rec, rel=1e-6)
+        assert die.overshoot_high - die.overshoot_low == pytest.approx(2 * offset, rel=1e-9)
+
+
+def test_split_where_outp_turns_short_of_both_thresholds_fails():
+    # decisions 3 ns ahead of the crossings: the ramps never reach either tap
+    times, outp, vth, q, _ = relaxation(delay=-3e-9, over_high=-2e-3, over_low=-2e-3)
+    with pytest.raises(measure.MeasureError, match="both thresholds"):
+        measure.half_period_split(times, outp, vth, q, 1.2)
 
 
 def test_split_with_q_inverted_fails():

@@ -278,9 +278,8 @@ def test_gate_is_read_on_a_shortened_sweep():
 
 def test_held_gate_of_each_role(monkeypatch, corner):
     monkeypatch.setattr(pdm, "nodes", dict(pdm.nodes, vbp_cascode=0.418))
-    by_name = {role.name: role for role in pdm.roles(cascoded=True)}
+    by_name = {role.name: role for role in pdm.roles()}
     assert pdm.held_gate(by_name["p_cascode"]) == pytest.approx(0.418)
-    assert pdm.held_gate(by_name["cmfb_cascode"]) == pytest.approx(0.418)
     assert pdm.held_gate(by_name["input"]) == pytest.approx(0.658)
     assert pdm.held_gate(by_name["cmfb_pair"]) == pytest.approx(0.558)
     assert pdm.held_gate(by_name["n_cascode"]) is None
@@ -290,8 +289,8 @@ def test_held_gate_of_each_role(monkeypatch, corner):
 # ---------------------------------------------------------------- igm-fed roles
 @pytest.mark.parametrize("igm_scale, iota_scale", [(1.367, 1.139), (1.139, 1.367), (0.55, 1.0)])
 def test_igm_fed_roles_follow_igm_and_iota_fed_roles_iota(igm_scale, iota_scale):
-    budget = {role.name: role.current for role in pdm.roles(cascoded=True)}
-    all_roles = pdm.roles(cascoded=True)
+    budget = {role.name: role.current for role in pdm.roles()}
+    all_roles = pdm.roles()
     pdm.scale_budget(all_roles, igm_scale, iota_scale)
     scaled = {role.name: role.current for role in all_roles}
     assert {name for name in scaled if scaled[name] == budget[name]} >= {
@@ -301,11 +300,10 @@ def test_igm_fed_roles_follow_igm_and_iota_fed_roles_iota(igm_scale, iota_scale)
     assert scaled["pbias_gm"] == pytest.approx(5e-6 * igm_scale)
     assert scaled["flat_diode"] == pytest.approx(5e-6 * iota_scale)
     assert scaled["pbias_sink"] == pytest.approx(5e-6 * iota_scale)
-    assert scaled["cmfb_cascode"] == pytest.approx(15e-6 * igm_scale)
 
 
 def test_finger_fed_roles_carry_their_fingers():
-    all_roles = pdm.roles(cascoded=True)
+    all_roles = pdm.roles()
     fingers = {"pbias_ref": 6.57e-6, "pbias_gm": 8.16e-6, "pbias_sink": 5.75e-6,
                "boost_load": 6.07e-6}
     pdm.feed_fingers(all_roles, fingers)
@@ -318,7 +316,7 @@ def test_finger_fed_roles_carry_their_fingers():
 
 def test_missing_finger_current_raises():
     with pytest.raises(KeyError):
-        pdm.feed_fingers(pdm.roles(cascoded=True),
+        pdm.feed_fingers(pdm.roles(),
                          {"pbias_ref": 6e-6, "pbias_sink": 5e-6, "boost_load": 6e-6})
 
 
@@ -327,7 +325,7 @@ def test_finger_currents_are_magnitudes_at_each_finger_drain(monkeypatch, corner
                                            vbp_cascode=0.418, ncg=0.556))
     pdm.vgs_of.update({"pbias_ref": 0.226, "pbias_gm": 0.247, "pbias_sink": 0.226,
                        "boost_load": 0.381})
-    all_roles = pdm.roles(cascoded=True)
+    all_roles = pdm.roles()
     for role in all_roles:
         role.width, role.fingers = 5.4e-6, 1
     pdm.place(all_roles)
@@ -369,10 +367,10 @@ def test_sharing_a_gate_that_was_not_solved_raises(corner):
 def test_drains_sit_on_their_bias_nodes(monkeypatch, corner):
     monkeypatch.setattr(pdm, "nodes", {"cmo": 0.693, "vbp_diode": 0.699, "pbias_t": 0.588,
                                        "vbp_cascode": 0.418, "ncg": 0.556, "vbp_string": 0.680})
-    all_roles = pdm.roles(cascoded=True)
+    all_roles = pdm.roles()
     pdm.place(all_roles)
     drains = {role.name: role.drain for role in all_roles}
-    assert drains["cmfb_pair"] == 0.693 and drains["cmfb_cascode"] == 0.693
+    assert drains["cmfb_pair"] == 0.693
     assert drains["pbias_ref"] == 0.699 and drains["pbias_gm"] == 0.588
     assert drains["pbias_sink"] == 0.418
     assert drains["boost"] == 0.556 and drains["boost_load"] == 0.556
@@ -382,30 +380,12 @@ def test_drains_sit_on_their_bias_nodes(monkeypatch, corner):
 def test_drain_on_a_missing_node_raises(monkeypatch, corner):
     monkeypatch.setattr(pdm, "nodes", {"cmo": 0.693})
     with pytest.raises(KeyError):
-        pdm.place(pdm.roles(cascoded=True))
+        pdm.place(pdm.roles())
 
 
-def test_cmfb_load_sits_under_its_cascode_not_on_a_diode(monkeypatch):
-    monkeypatch.setattr(pdm, "CM_LO", 0.844)
-    by_name = {role.name: role for role in pdm.roles(cascoded=True)}
-    assert not by_name["cmfb_load"].diode and by_name["cmfb_load"].drain == 0.844
-    assert by_name["cmfb_cascode"].source == 0.844
-
-
-def test_cmfb_load_without_a_cascode_is_a_diode():
-    by_name = {role.name: role for role in pdm.roles(cascoded=False)}
-    assert by_name["cmfb_load"].diode and "cmfb_cascode" not in by_name
-    assert len(by_name) == len(pdm.roles(cascoded=True)) - 1
-
-
-@pytest.mark.parametrize("line, cascoded", [
-    ("xm_cm_lcas  cmo        vbp_cascode cm_lo  vdd sg13_lv_pmos w=28.5u l=0.5u ng=3", True),
-    ("xm_cm_load  cmo        cmo   vdd       vdd sg13_lv_pmos w=24.9u l=0.5u ng=3", False),
-    ("* xm_cm_lcas  cmo vbp_cascode cm_lo vdd sg13_lv_pmos w=28.5u l=0.5u ng=3", False),
-    ("xm_cm_lcas_old cmo vbp_cascode cm_lo vdd sg13_lv_pmos w=28.5u l=0.5u ng=3", False),
-])
-def test_cmfb_cascode_is_read_from_the_netlist(line, cascoded):
-    assert pdm.cmfb_cascoded(NETLIST + line + "\n") is cascoded
+def test_cmfb_load_is_a_diode():
+    load = next(role for role in pdm.roles() if role.name == "cmfb_load")
+    assert load.diode and load.drain is None
 
 
 # ---------------------------------------------------------------- cascode string
@@ -460,9 +440,8 @@ def test_string_drops(sink, gm, bottom_drop):
 
 
 # ---------------------------------------------------------------- bias network
-GATES = {"string_diode": 0.400, "pbias_diode": 0.381, "p_cascode": 0.424, "cmfb_cascode": 0.427,
-         "cmfb_load": 0.387, "boost": 0.245, "n_cascode": 0.311, "input": 0.261,
-         "cmfb_pair": 0.268}
+GATES = {"string_diode": 0.400, "pbias_diode": 0.381, "p_cascode": 0.424, "cmfb_load": 0.387,
+         "boost": 0.245, "n_cascode": 0.311, "input": 0.261, "cmfb_pair": 0.268}
 
 
 def test_bias_network_potentials(corner):
@@ -473,7 +452,6 @@ def test_bias_network_potentials(corner):
     assert found["pbias_t"] == pytest.approx(0.580, abs=1e-9)
     assert found["vbp_cascode"] == pytest.approx(0.400, abs=1e-9)
     assert found["fold"] == pytest.approx(0.824, abs=1e-9)
-    assert found["cm_lo"] == pytest.approx(0.827, abs=1e-9)
     assert found["vbp_diode"] == pytest.approx(0.699, abs=1e-9)
     assert found["cmo"] == pytest.approx(0.693, abs=1e-9)
     assert found["sink"] == pytest.approx(0.245, abs=1e-9)
@@ -487,12 +465,6 @@ def test_bias_network_with_the_fingers_swapped_moves_the_folding_node(corner):
     found = pdm.bias_network(GATES, {"pbias_sink": 9e-6, "pbias_gm": 6e-6}, 20e3, 1 / 3, 1.5)
     assert found["vbp_cascode"] == pytest.approx(0.310, abs=1e-9)
     assert found["fold"] == pytest.approx(0.734, abs=1e-9)
-
-
-def test_bias_network_without_a_cmfb_cascode_puts_the_load_drain_on_cmo(corner):
-    gates = {name: value for name, value in GATES.items() if name != "cmfb_cascode"}
-    found = pdm.bias_network(gates, {"pbias_sink": 6e-6, "pbias_gm": 9e-6}, 20e3, 1 / 3, 1.5)
-    assert found["cm_lo"] == pytest.approx(0.693, abs=1e-9) and found["fold"] == pytest.approx(0.824)
 
 
 def test_bias_network_without_a_gate_raises(corner):
@@ -519,14 +491,13 @@ def test_assigned_nodes_from_the_output_inward(monkeypatch, corner):
 @pytest.mark.parametrize("fold, sink, moved", [(0.845, 0.2455, 0.003), (0.8425, 0.2495, 0.0045)])
 def test_settle_reports_the_largest_move_and_takes_the_potentials(monkeypatch, corner, fold, sink,
                                                                    moved):
-    for name, value in (("FOLD", 0.842), ("SINK", 0.245), ("TAIL", 0.397), ("CMFB_TAIL", 0.290),
-                        ("CM_LO", 0.844)):
+    for name, value in (("FOLD", 0.842), ("SINK", 0.245), ("TAIL", 0.397), ("CMFB_TAIL", 0.290)):
         monkeypatch.setattr(pdm, name, value)
     monkeypatch.setattr(pdm, "nodes", {"vbp_cascode": 0.418, "ncg": 0.556})
-    found = {"fold": fold, "sink": sink, "tail": 0.397, "cmfb_tail": 0.290, "cm_lo": 0.844,
-             "vbp_cascode": 0.4182, "ncg": 0.556}
+    found = {"fold": fold, "sink": sink, "tail": 0.397, "cmfb_tail": 0.290, "vbp_cascode": 0.4182,
+             "ncg": 0.556}
     assert pdm.settle(found) == pytest.approx(moved, abs=1e-12)
-    assert (pdm.FOLD, pdm.SINK, pdm.CM_LO) == (fold, sink, 0.844)
+    assert (pdm.FOLD, pdm.SINK) == (fold, sink)
     assert pdm.nodes["vbp_cascode"] == 0.4182
 
 
@@ -537,10 +508,9 @@ def test_settle_nodes_reports_the_largest_move(monkeypatch, vbp_string, ncg, mov
     assert pdm.nodes == {"vbp_string": vbp_string, "ncg": ncg}
 
 
-def fake_corner(monkeypatch, wobble, cascoded=True):
+def fake_corner(monkeypatch, wobble):
     """Stand-ins for the sweeps and the netlist: gates fixed, or swinging by wobble."""
     calls = []
-    monkeypatch.setattr(pdm, "cmfb_cascoded", lambda text=None: cascoded)
     monkeypatch.setattr(pdm, "device_size", lambda cell, name: (5.4e-6, 1e-6, 1))
     monkeypatch.setattr(pdm, "string_units", lambda text=None, where="": (1 / 3, 1.5))
 
@@ -560,7 +530,7 @@ def fake_corner(monkeypatch, wobble, cascoded=True):
                         lambda all_roles, folder: {"pbias_ref": 6e-6, "pbias_gm": 9e-6,
                                                    "pbias_sink": 6e-6, "boost_load": 6e-6})
     monkeypatch.setattr(pdm, "simulate", rows)
-    for name in ("FOLD", "SINK", "TAIL", "CMFB_TAIL", "CM_LO", "OUT_LO", "OUT_HI", "TAP_HI", "TAP_LO"):
+    for name in ("FOLD", "SINK", "TAIL", "CMFB_TAIL", "OUT_LO", "OUT_HI", "TAP_HI", "TAP_LO"):
         monkeypatch.setattr(pdm, name, getattr(pdm, name))
     monkeypatch.setattr(pdm, "nodes", dict(pdm.nodes))
     monkeypatch.setattr(pdm, "finger_found", {})
@@ -571,12 +541,11 @@ BIAS = {"igm": 6.83e-6, "iota": 5.09e-6, "unit": 20e3, "vcmo": 0.558, "vcmi": 0.
         "tap_hi": 0.608, "tap_lo": 0.508}
 
 
-@pytest.mark.parametrize("cascoded, cm_lo", [(True, 0.827), (False, 0.693)])
-def test_check_settles_on_the_bias_network(monkeypatch, corner, cascoded, cm_lo):
-    calls = fake_corner(monkeypatch, 0.0, cascoded)
+def test_check_settles_on_the_bias_network(monkeypatch, corner):
+    calls = fake_corner(monkeypatch, 0.0)
     all_roles = pdm.check(BIAS)
     assert len(calls) == 2
-    assert pdm.CM_LO == pytest.approx(cm_lo, abs=1e-9)
+    assert pdm.nodes["cmo"] == pytest.approx(0.693, abs=1e-9)
     assert pdm.nodes["vbp_cascode"] == pytest.approx(0.400, abs=1e-9)
     assert pdm.FOLD == pytest.approx(0.824, abs=1e-9) and pdm.SINK == pytest.approx(0.245)
     by_name = {role.name: role for role in all_roles}
@@ -725,8 +694,7 @@ def fake_devices(devices, folder, title):
     return table
 
 
-@pytest.mark.parametrize("cascoded, load_vds", [(False, 0.36), (True, 0.22)])
-def test_sizing_with_stand_in_devices(monkeypatch, corner, cascoded, load_vds):
+def test_sizing_with_stand_in_devices(monkeypatch, corner):
     for name, value in (("PROCESS", "ss"), ("TEMP", -40.0), ("VCMO", 0.60), ("VCMI", 0.70)):
         monkeypatch.setattr(pdm, name, value)
     monkeypatch.setattr(pdm, "simulate", fake_devices)
@@ -734,11 +702,11 @@ def test_sizing_with_stand_in_devices(monkeypatch, corner, cascoded, load_vds):
     monkeypatch.setattr(pdm, "string_units", lambda text=None, where="": (1 / 3, 1.5))
     monkeypatch.setattr(pdm, "nodes", dict(pdm.nodes))
     monkeypatch.setattr(pdm, "finger_found", {})
-    all_roles = pdm.roles(cascoded=cascoded)
+    all_roles = pdm.roles()
     pdm.size(all_roles)
     by_name = {role.name: role for role in all_roles}
-    # the CMFB load at 0.36 V, a diode, or at the folding node's 0.22 V carries 15 uA
-    width = 0.5e-6 * 15e-6 / weak_inversion(1.0, 1.0, 0.36, load_vds)
+    # the CMFB load, a diode at 0.36 V, carries 15 uA
+    width = 0.5e-6 * 15e-6 / weak_inversion(1.0, 1.0, 0.36, 0.36)
     assert by_name["cmfb_load"].width == pytest.approx(width, abs=0.08e-6)
     assert by_name["fold_source"].width == pytest.approx(2 * by_name["cmfb_load"].width)
     assert by_name["string_diode"].width == 14.3e-6 and by_name["boost"].width == 4.4e-6
@@ -777,7 +745,7 @@ def test_check_table_footer_names_the_string(monkeypatch, tmp_path, corner):
     assert "# string: 0.33 unit at 15.00 uA drops 0.100 V, 1.50 units at 6.00 uA drop 0.180 V" in text
     assert "boost on 6.07 uA" in text and "pc_runit 20.00 kohm" in text
     assert "iota 5.09 uA, x1.018" in text and "igm 6.83 uA, x1.366" in text
-    assert "vbp_cascode 0.400" in text and "cm_lo" not in text
+    assert "vbp_cascode 0.400" in text
 
 
 def test_sizing_table_footer_compares_the_string(monkeypatch, tmp_path, corner):
