@@ -168,29 +168,42 @@ def pwl(pairs):
 
 
 def run_point(corner, code, temp=None, vdd=None, label=None, **options):
-    """One transient; returns its waveforms (time, clk, outp, q, vth, run, vdd).
+    """One transient; returns its waveforms (time, clk, outp, q, vth, run, vdd)."""
+    label = label or f"code{code}"
+    text = deck(corner, code, temp, vdd, **options)
+    waves, _ = run_deck(text, corner.folder / label, label, len(options.get("outputs", OUTPUTS)))
+    return waves
+
+
+def retries(text):
+    """The deck and its retries in the order run_deck tries them, each with
+    what it changes (None for the deck itself)."""
+    swapped, other = other_method(text)
+    return [(text, None), (swapped, other),
+            (smaller_step(text), f"a {RETRY_STEP_NS} ns step"),
+            (smaller_step(swapped), f"{other} and a {RETRY_STEP_NS} ns step")]
+
+
+def run_deck(text, folder, label, columns, first=0):
+    """Runs an oscillator deck writing clk.txt; returns its waveforms and the
+    number of the retry that ran.
 
     A run that ngspice abandons with 'timestep too small' is run again with
     the other integration method, then with both methods at a smaller largest
     step (each fails on a few points of this circuit that another passes, in
     about one run in ten); the last failure stands."""
-    label = label or f"code{code}"
-    folder = corner.folder / label
-    text = deck(corner, code, temp, vdd, **options)
-    swapped, other = other_method(text)
-    tries = [(text, None), (swapped, other),
-             (smaller_step(text), f"a {RETRY_STEP_NS} ns step"),
-             (smaller_step(swapped), f"{other} and a {RETRY_STEP_NS} ns step")]
-    for attempt, (deck_text, change) in enumerate(tries):
-        if change:
-            print(f"# {label}: timestep too small, run again with {change}")
+    tries = retries(text)
+    for attempt in range(first, len(tries)):
+        deck_text, change = tries[attempt]
+        if attempt > first:
+            print(f"# {label}: timestep too small, run again with {change or 'the deck as written'}")
         try:
             spice.run(deck_text, folder)
             break
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(tries) - 1:
                 raise
-    return measure.read_columns(folder / "clk.txt", len(options.get("outputs", OUTPUTS)))
+    return measure.read_columns(folder / "clk.txt", columns), attempt
 
 
 def smaller_step(text):
