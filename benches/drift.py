@@ -23,6 +23,7 @@ import sys
 
 import oscillator
 import measure
+import netlist
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -154,6 +155,11 @@ def main():
     if extra:
         refuse_second_decisions(splits)
 
+    # the view of the drawn core in these runs, which signoff's table calls schematic
+    wiring = netlist.wiring_capacitors(corner.netlist_path.read_text(), "pc_ota")
+    print(f"# pc_ota in {corner.netlist_path.name}: {wiring} wiring capacitors")
+    print(f"core_wiring_caps = {wiring}")
+
     steps, delays = [], []
     for point, (frequency, waves) in list(sweep.items()) + list(trial.items()):
         point_steps, point_delays = oscillator.reversal_figures(waves, point[2])
@@ -220,6 +226,6 @@ if __name__ == "__main__":
             die(EXTREMES if arguments.die == "extremes" else NINE)
         else:
             main()
-    except (measure.MeasureError, oscillator.spice.SimulationError) as error:
+    except (measure.MeasureError, netlist.NetlistError, oscillator.spice.SimulationError) as error:
         print(f"drift: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,8 +8,8 @@
 Each bench runs on the cells of $SIGNOFF_NETLIST at a given temperature and
 supply, in a folder of its own under the corner's folder.
 
-t_rec comes from the integrator wired as in pc_top, with the latch's run, s
-and r inputs driven by the bench instead of the comparator, so that the
+t_rec comes from the integrator wired as in pc_top, with the latch's run, sb
+and rb inputs driven by the bench instead of the comparator, so that the
 reversals come every H.  The run starts from the common-mode levels of the
 reset operating point, held by .ic, and its first half lasts H/2.  With S
 the slope of a line fitted to the last 60% of a ramp and outp(t_k) that
@@ -55,7 +55,7 @@ TAIL = 20e-9
 LAG_STEP_NS = 0.1
 LAG_MAX_STEP_NS = 0.5
 LEVELS = ("tap_hi", "tap_lo", "vcmo", "vcmi")
-LATCH_DRIVES = {"run": "run_drive", "s": "s_drive", "r": "r_drive"}
+LATCH_DRIVES = {"run": "run_drive", "sb": "s_drive", "rb": "r_drive"}
 
 
 # ---------------------------------------------------------------- reading
@@ -229,7 +229,7 @@ def bias_lines(corner, temp, vdd, title, sum_level=SUM_GUESS):
              "* bias",
              "xvi vdd 0 en vref vi_gate vi_gate isrc iasrc ithr_out iota icmp isnk iserv run igm pc_vi"]
     lines += delay.bias_loads()
-    lines += ["xcmp vdd 0 en vcmo vth icmp cp cn pc_cmp",
+    lines += ["xcmp vdd 0 en vcmo vth icmp up dn pc_cmp",
               "* ramp copy: the summing nodes held at their level through 100 ohm, as by the OTA",
               "xrev vdd 0 vdd 0 vdd isrc snk iasrc asnk sp sn ox ox pc_rev",
               f"vsum sumx 0 {sum_level:.5f}",
@@ -385,7 +385,7 @@ def decision_delay(corner, temp, vdd, slopes=delay.SLOPES):
 
 # ---------------------------------------------------------------- 5. integrator lag
 def open_top(top_text, cells_text):
-    """pc_top's instance lines at the top level, with pc_latch's run, s and r
+    """pc_top's instance lines at the top level, with pc_latch's run, sb and rb
     inputs moved onto the bench nets run_drive, s_drive and r_drive."""
     latch_ports = netlist.subckt_ports(cells_text, "pc_latch")
     missing = [port for port in LATCH_DRIVES if port not in latch_ports]
@@ -448,12 +448,12 @@ def lag_deck(corner, temp, vdd, code, half_period, held=None):
     top = (oscillator.ROOT / "ip" / "pc_top.spice").read_text()
     lines += open_top(top, corner.netlist_path.read_text())
     released = held is not None
-    lines += ["* the latch driven by the bench: s sets q, r clears it",
+    lines += ["* the latch driven by the bench: sb low sets q, rb low clears it",
               f"vrundrive runx 0 {vdd if released else 0:g}",
               "rrundrive runx run_drive 1k",
-              "vsdrive sx 0 " + (drive_pwl(half_period, vdd, True) if released else f"{vdd:g}"),
+              "vsdrive sx 0 " + (drive_pwl(half_period, vdd, False) if released else "0"),
               "rsdrive sx s_drive 1k",
-              "vrdrive rx 0 " + (drive_pwl(half_period, vdd, False) if released else "0"),
+              "vrdrive rx 0 " + (drive_pwl(half_period, vdd, True) if released else f"{vdd:g}"),
               "rrdrive rx r_drive 1k",
               f".nodeset v(ena)={vdd:g} v(run)={vdd:g} v(q)={vdd:g} v(qb)=0 "
               f"v(runr)={vdd if released else 0:g}"]

@@ -57,6 +57,13 @@ def body(text, cell):
     return lines
 
 
+def wiring_capacitors(text, cell):
+    """Capacitor elements (C lines) in subcircuit `cell`: an extractor's
+    wiring capacitance. The project's schematics draw every capacitor as a
+    kit subcircuit (cap_cmim or cparasitic), so they hold none."""
+    return sum(1 for line in body(text, cell) if line.split()[0].lower().startswith("c"))
+
+
 def devices(text, cell):
     """MOS devices of subcircuit `cell`: a list of dicts with name, model and
     nets d, g, s, b (lower case)."""

@@ -49,7 +49,8 @@ BREAKS = {
     "int": (("pc_ota", "inp", 1), ("pc_ota", "inn", -1)),
 }
 # latch outputs in phase a, released
-LOGIC = {"q": "{vdd}", "qb": "0", "runr": "{vdd}", "ena": "{vdd}"}
+LOGIC = {"q": "{vdd}", "qb": "0", "qs": "{vdd}", "qbs": "0", "runr": "{vdd}", "ena": "{vdd}"}
+LATCH_INPUTS = ("vdd", "vss", "en", "run", "sb", "rb")
 FIXTURES = (("sp", "sn"), ("outp", "outn"))
 OP_NODES = ("sp", "sn", "outp", "outn", "vcmo", "vcmi", "vth", "xota.sense", "cmfb", "servo",
             "vi_gate", "xvi.vs", "xvi.vp", "xsink.cm", "xota.tail", "xota.fold_p", "xota.fold_n",
@@ -58,11 +59,12 @@ SENSE = ("xota.sense", "outp", "outn")
 
 
 # ---------------------------------------------------------------- wiring
-def top_wiring(cells_text):
+def top_wiring(cells_text, top=None):
     """pc_top's instance lines at the top level, the latch left out, each
     break's input port moved onto a net of its own.  Returns the lines and
-    {loop: [(driven net, input net, sign)]}."""
-    top = (oscillator.ROOT / "ip" / "pc_top.spice").read_text()
+    {loop: [(driven net, input net, sign)]}.  top is ip/pc_top.spice's text
+    unless given."""
+    top = (oscillator.ROOT / "ip" / "pc_top.spice").read_text() if top is None else top
     body, inside, ports = [], False, None
     for line in netlist.logical_lines(top):
         words = line.split()
@@ -87,6 +89,7 @@ def top_wiring(cells_text):
         nets = ["0" if net.lower() == "vss" else net for net in nets[:-1]]
         if cell == "pc_latch":
             latches += 1
+            latch_nets = dict(zip(netlist.subckt_ports(cells_text, cell), nets))
             continue
         for loop, opened in BREAKS.items():
             for opened_cell, port, sign in opened:
@@ -107,6 +110,9 @@ def top_wiring(cells_text):
     for net in LOGIC:
         if net not in used:
             raise netlist.NetlistError(f"latch output {net} drives nothing in pc_top")
+    for port, net in latch_nets.items():
+        if port not in LATCH_INPUTS and net.lower() in used and net.lower() not in LOGIC:
+            raise netlist.NetlistError(f"latch output {port} drives {net} in pc_top, which the bench does not hold")
     for loop, opened in BREAKS.items():
         if len(breaks[loop]) != len(opened):
             raise netlist.NetlistError(f"loop {loop}: {len(breaks[loop])} break points in pc_top, "

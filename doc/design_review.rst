@@ -13,7 +13,8 @@ R10), a second reading of the plan (case S1), the half-period revision (R11 to R
 change that followed it (R16 to R19), two readings of the OTA bias change for headroom at the
 slow corner, one of its first form (T1 to T8) and one of the form built (U1 to U7), and a reading
 of the model, the trim search and its flow (V1 to V11), with sequence benches of the search on
-the model in Icarus. The findings
+the model in Icarus, and two readings of the shorter decision path, one of its first form (W1 to
+W3) and one of the form built (X1 onward), with transients on mismatch dies. The findings
 of the first and third rounds are stated in full in the project's design review of the plan;
 this table keeps each failing case short.
 
@@ -388,4 +389,61 @@ result.
      - Low
      - Flags described as the end codes' counts; 3.54 ms for 7 windows, 4.04 ms for 8.
      - Reading doc/datasheet.md.
+     - Corrected.
+   * - W1
+     - The first form took the comparator's two outputs from two slewing nodes, x and a
+       complementary copy xn. On a mismatch die the branch that asks for the new state can trip
+       before the one that releases the old, so set and reset act together, q = qb = 0, and the
+       threshold switch gates, then a gate delay apart, kick vth by 64 to 100 mV and the
+       comparator answers: clk gave a 1.47 ns high sliver (slow, -40 C, 1.32 V, code 64, seed 2).
+       Three of 8 dies at -40 C, 1.08 V held q = qb = 0 for up to 1.88 ns.
+     - High
+     - Both outputs from the one node x (dn = not up); a guard in pc_latch lets each input act
+       only once q has stood for some ns; the threshold switches driven from q alone (qs, qbs),
+       one inverter apart.
+     - Transients of the first form on 8 dies (review decks); bench drift_dies at slow on 4 dies
+       of each form (dev); bench drift on the first form had reported the die as unsplit, with
+       4 decisions a period at -40 C, 1.32 V.
+     - First form: sample 2 unsplit, 4 decisions a period. Form built: 4 dies, 2 decisions a
+       period at every point, drift 0.99 to 1.25%.
+   * - W2
+     - With two slewing nodes, the delay from xn to q took 1.25 to 1.41 ns on clean dies and 1.71
+       to 3.34 ns on three others (slow, -40 C, 1.08 V): the offset moved the delay, not the
+       threshold.
+     - Medium
+     - As W1: one slewing node.
+     - The review's transients of the first form; bench drift_dies on the form built.
+     - Form built: t_over changes 0.99 to 1.44% of the half period over 4 dies (dev).
+   * - W3
+     - pc_cmp still named the hysteretic stage 20 uA; it carries about 40 uA.
+     - Low
+     - Comment corrected.
+     - Reading ip/pc_cmp.spice.
+     - Corrected.
+   * - X1
+     - Bench stab leaves pc_latch out and holds q, qb, runr and ena; the new threshold switch
+       drives qs and qbs were left to their wire loads, and at tt the operating point put vth at
+       0.524 V where phase a needs tap_hi, 0.616 V.
+     - Low
+     - stab holds qs and qbs, and fails when a latch output that another block uses has no
+       level.
+     - tests/test_stab.py; bench stab in CI.
+     - Tests pass; the margins had moved by 0.12 deg or less.
+   * - X2
+     - The CMOS part of the set decision still moves 0.705 ns from 1.08 to 1.32 V at slow,
+       -40 C (0.716 ns before), although the chain fell from about nine gates to five: the
+       supply term sits in the comparator up to its first inverter. The drift gain came from
+       the analog part, whose spread fell from 1.32 to 0.71 ns.
+     - Medium
+     - None in this change: supply_shift stays pending after three attempts (design notes,
+       sections 18 and 19), with a supply of their own for the comparator and the first gates
+       named as the way on.
+     - Bench delay at slow before and after (dev); the review's decks at slow, code 127.
+     - Recorded; supply_shift pending.
+   * - X3
+     - The change had raised the workers of benches delay and drift from 2 to 3, so that a bench
+       started more ngspice runs than the others.
+     - Low
+     - Both back to 2.
+     - Reading benches/delay.py and benches/drift.py.
      - Corrected.

@@ -19,11 +19,11 @@ xcapb  sn outp vdd vss t0 t1 t2 t3 t4 t5 t6 pc_cap
 
 * reversal, threshold and decision
 xrev   vdd vss q qb runr isrc snk iasrc asnk sp sn outp outn pc_rev
-xthr   vdd vss ithr q qb vth vcmo vcmi pc_thr
-xcmp   vdd vss ena outp vth icmp cp cn pc_cmp
+xthr   vdd vss ithr qs qbs vth vcmo vcmi pc_thr
+xcmp   vdd vss ena outp vth icmp up dn pc_cmp
 * Dummy comparator on outn, powered down, so that both outputs see one input load.
-xcmpd  vdd vss vss outn vth icmpd cpd cnd pc_cmp
-xlatch vdd vss en run cn cp q qb clk ena runr pc_latch
+xcmpd  vdd vss vss outn vth icmpd upd dnd pc_cmp
+xlatch vdd vss en run dn up q qb qs qbs clk ena runr pc_latch
 
 * wire loads between blocks
 xwsp    sp    vss cparasitic c=8f
@@ -33,8 +33,10 @@ xwoutn  outn  vss cparasitic c=10f
 xwvth   vth   vss cparasitic c=4f
 xwq     q     vss cparasitic c=6f
 xwqb    qb    vss cparasitic c=6f
-xwcp    cp    vss cparasitic c=3f
-xwcn    cn    vss cparasitic c=3f
+xwqs    qs    vss cparasitic c=4f
+xwqbs   qbs   vss cparasitic c=4f
+xwup    up    vss cparasitic c=3f
+xwdn    dn    vss cparasitic c=3f
 xwisrc  isrc  vss cparasitic c=5f
 xwiasrc iasrc vss cparasitic c=5f
 xwigm   igm   vss cparasitic c=5f

@@ -296,10 +296,10 @@ def test_latch_inputs_move_to_the_bench():
     cells = (ROOT / "ip" / "pc_latch.spice").read_text()
     lines = model_params.open_top((ROOT / "ip" / "pc_top.spice").read_text(), cells)
     latch = [line.split() for line in lines if line.split()[-1] == "pc_latch"]
-    assert latch == [["xlatch", "vdd", "0", "en", "run_drive", "s_drive", "r_drive", "q", "qb", "clk",
+    assert latch == [["xlatch", "vdd", "0", "en", "run_drive", "s_drive", "r_drive", "q", "qb", "qs", "qbs", "clk",
                       "ena", "runr", "pc_latch"]]
     comparator = [line for line in lines if line.startswith("xcmp ")]
-    assert comparator == ["xcmp vdd 0 ena outp vth icmp cp cn pc_cmp"]
+    assert comparator == ["xcmp vdd 0 ena outp vth icmp up dn pc_cmp"]
     assert "xwoutp outp 0 cparasitic c=10f" in lines
 
 

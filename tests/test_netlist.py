@@ -9,7 +9,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import netlist  # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def read(name):
@@ -69,3 +70,14 @@ def test_ports_of_a_subcircuit_in_order():
 def test_ports_of_a_missing_subcircuit_fail():
     with pytest.raises(netlist.NetlistError):
         netlist.subckt_ports(".subckt other a\n.ends other\n", "cell")
+
+
+def test_wiring_capacitors_tell_the_extracted_view():
+    assert netlist.wiring_capacitors(read("ota_extracted.spice"), "pc_ota") == 1
+    assert netlist.wiring_capacitors(read("ota_schematic.spice"), "pc_ota") == 0
+    assert netlist.wiring_capacitors((ROOT / "ip" / "pc_ota.spice").read_text(), "pc_ota") == 0
+
+
+def test_wiring_capacitors_of_a_missing_cell_fail():
+    with pytest.raises(netlist.NetlistError, match="not found"):
+        netlist.wiring_capacitors(read("ota_extracted.spice"), "pc_cmp")

@@ -16,9 +16,13 @@ onto two cap_cmim banks. Switched copies of the same currents feed the OTA outpu
 carries only the mismatch. One comparator watches outp against a tap of a resistor string that
 carries another copy of the current, through a replica of a conducting reversal switch so that
 both copies keep one Vds. The SR latch reverses the currents and moves the tap at each decision.
-The half period is therefore T/2 = dV/S + t_over + t_rec: the string's step over the ramp slope
-(R_t*C, in which the reference cancels), the decision delay seen as overshoot at both ends, and
-the integrator's lag after each reversal. A 7-bit binary cap_cmim array on each side trims C.
+A decision passes two inverters at most in pc_cmp and one gate of the latch before q or qb, so
+that few gate delays, which follow the supply, enter the half period. Each latch input acts only
+once q has stood for a few ns, so a kick of the tap switches that the comparator answers cannot
+undo a decision. The half period is therefore T/2 = dV/S + t_over + t_rec: the string's step over
+the ramp slope (R_t*C, in which the reference cancels), the decision delay seen as overshoot at
+both ends, and the integrator's lag after each reversal. A 7-bit binary cap_cmim array on each
+side trims C.
 
 The OTA's input pair, sinks and CMFB run on a constant-gm current (igm, from a cascoded beta
 multiplier on the composite unit), so the lag C_L/gm tracks R*C and is trimmed out with it. Its
@@ -198,6 +202,8 @@ make targets outside CI, whose results are in doc/design-notes.md:
 | `make model-records` | bench model at the three corners: the model's frequency at all 128 codes against the transistors, into doc/records/model_f_code.md and doc/f_code.png |
 | `make search-dies` | the trim search on 1000 model dies (seed 1), into doc/records/search_dies.md |
 | `make schematic-records` | benches drift, bracket, supply and startup with every block a schematic, into doc/records/schematic_view.txt |
+| `make drift-dies` | bench drift at all nine points on 20 mismatch dies at slow and 10 at tt (seeds 1 to N), into doc/records/drift_dies.md |
+| `make supply-blocks` | each block on a supply pin of its own, moved by 0.12 V one at a time, at tt and slow, into doc/records/supply_blocks.txt |
 | `flow/run.sh` | the trim search through the stock OpenROAD flow into build/flow/, as bench flow runs it |
 
 The project needs these tools, which are installed on the project's machines and not vendored:

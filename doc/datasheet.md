@@ -13,7 +13,9 @@ A V-to-I converter forces the 0.30 V reference across a composite resistor (rppd
 series) and mirrors the current I to every block. A fully differential folded-cascode integrator
 takes I into one summing node and out of the other, onto two cap_cmim banks of C(k) each. A
 comparator watches outp against a tap of a resistor string that carries a copy of the same current,
-and an SR latch reverses the currents and moves the tap at each decision. Each half period is
+and an SR latch reverses the currents and moves the tap at each decision. A decision passes two
+inverters of the comparator at most and one gate of the latch before q or qb, and the latch
+accepts a new decision only once q has stood for a few ns. Each half period is
 
     T/2 = dV/S + t_over + t_rec,   dV = I_thr*R_t,   S = I/C(k),   C(k) = C0 + k*Cu + Cp
 

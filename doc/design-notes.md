@@ -379,3 +379,89 @@ power-up, in 38 s against 53 s for the bench (dev runs). At slow, mismatch sampl
 operating point failed with every method and step that run_point tries ("Transient op failed,
 timestep too small"), a sample that runs from power-up. CI time stays on the pending list
 (ci_time).
+
+## 18 The decision path against supply, temperature and dies
+
+Before this change bench drift gave 1.05% (tt), 1.35% (slow) and 0.81% (fast), and on mismatch
+dies at slow 1.40 and 1.52% (bench drift_dies, seeds 1 and 2, dev runs of commit dd078a2's
+circuit). The worst point of every die was -40 C, 1.08 V, where t_over grows by 1.3 to 1.6% of the
+half period. Bench delay at slow put the cause in the CMOS part of the decision path: from 1.08 to
+1.32 V at 27 C the mean of the rising and falling decision delays at 0.64 mV/ns fell by 0.62 ns,
+0.58 ns of it after the comparator's slewing node x, which passed eight gate stages before q. Over
+temperature the analog part moved more (0.7 ns from -40 to 125 C at 1.2 V).
+
+Three attempts were made, each with its split at the three corners or at slow and a dies record of
+4 dies at slow (bench drift_dies, seeds 1 to 4). The table gives their figures, all from dev runs
+on the oscillator with pc_ota extracted.
+
+| attempt | drift tt / slow / fast | supply_shift tt / slow / fast | dies at slow, 4 seeds | kept |
+|---|---|---|---|---|
+| before | 1.05 / 1.35 / 0.81% | 1.21 / 1.57 / 0.93% | 1.40, 1.52% (seeds 1, 2) | |
+| 1: q and qb from the NOR latch, two comparator output branches | 0.68 / 0.78 / 0.78% | 0.52 / 0.78 / 0.33% | 0.80, not split, 0.95, 1.00% | no |
+| 2: one slewing node, guard, threshold drives from q | 0.74 / 1.00 / 0.81% | 0.95 / 1.22 / 0.72% | 0.99, 1.24, 1.25, 1.03% | yes |
+| 3: attempt 2 with a flat share in the comparator current | slow 1.05% | slow 1.22% | 0.95, 1.08, 1.04, 1.20% | no |
+
+- Attempt 1. The latch's own NOR nodes became q and qb, set and reset went low-active straight
+  from the comparator, and the comparator got a second output branch, xn, so that each output was
+  one inverter from a slewing node; the hysteretic stage got twice its current. Failure: on
+  mismatch die 2 at -40 C, 1.32 V clk gave a 1.47 ns sliver at every falling decision. The two
+  branches trip at different levels on a mismatched die, set and reset then act together, and the
+  threshold switches, driven by q and qb a gate delay apart, kick vth 0.1 V down; the comparator
+  answers the kick (review finding W1). The flat supply term of this form came from the same race
+  and went with it.
+- Attempt 2, built. Both comparator outputs come from the one node x (up = not x, dn = not up). The
+  latch's set and reset each pass one NOR gate, and a guard lets each act only once q has stood
+  for some ns (qd, q through a long-L inverter onto a cap_cmim), so that a kick the comparator
+  answers right after a decision cannot undo it. pc_thr's switches get their own drives, qs and
+  qbs, from q alone. Bench delay at slow: the largest t_d fell from 5.63 to 4.59 ns, the mean
+  delay's change from 1.08 to 1.32 V at 27 C from 0.62 to 0.42 ns, and its spread over
+  temperature at 1.2 V from 0.70 to 0.50 ns.
+- Attempt 3. The comparator's current took a flat share (five of its ten constant-gm fingers
+  replaced by two flat ones), which cut the temperature spread of the mean decision delay at slow
+  and 1.2 V from 0.50 to 0.26 ns (bench delay). The hot points then lost what the falling delay had given
+  them, and drift at slow rose to 1.05% (worst point 125 C, 1.08 V), where every die of its record
+  now drifts most. Its worst die is 0.05% better than attempt 2's, its nominal die 0.05% worse, and
+  it adds a second bias source to the comparator, so attempt 2 stands.
+
+Trials that did not reach bench drift, each a bench delay run at slow on attempt 2 unless marked:
+the set and reset gates merged into the latch's two complex gates (mean delay within 0.01 ns of
+attempt 2); the hysteretic stage's cross-coupled loads at half and 1.5 times the diodes (mean delay
+3.52 and 7.99 ns at 27 C, 1.2 V, change from 1.08 to 1.32 V -0.68 and -0.24 ns, against 3.96 and
+-0.42 ns); the preamplifier at twice the current and half the load (3.53 ns, -0.48 ns). Four probes of the whole oscillator at
+slow, 27 C, 1.08 and 1.32 V, on attempt 1: the threshold switches at half width (shift 0.85%), the
+reversal switches' NMOS halves at twice the width (0.82%), PMOS-only reversal switches (t_over
+30 ns, the incoming switch late) and the comparator's output mirrors at 0.4 times (1.17%).
+
+What remains of the supply term is spread over the blocks (section 19). The comparator and the
+latch still carry 0.28 and 0.21% a 0.12 V step at slow, -40 C. Most of the latch's share reaches
+dV, not t_over: the threshold switches' gate swing follows the latch's supply and moves the charge
+they pass between the taps. supply_shift stays on the pending list after these three attempts.
+
+## 19 Supply sensitivity by block
+
+Bench supply_blocks (`make supply-blocks`) gives each block group its own supply pin in a copy of
+pc_top and moves one group at a time by +0.12 V from the corner's supply, after the trim of bench
+drift. The table gives df/f in % for each group before the change of section 18 (the record of
+commit ae76747's circuit) and after it (dev runs of the same bench on the circuit built, attempt
+2), at tt (27 C, 1.2 V) and at slow (-40 C, 1.08 V).
+
+| group | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| pc_cmp (with its dummy) | +0.161 | +0.039 | +0.434 | +0.281 |
+| pc_latch | +0.083 | +0.106 | +0.216 | +0.206 |
+| pc_ota | +0.095 | +0.096 | +0.134 | +0.135 |
+| pc_rev | +0.095 | +0.091 | +0.068 | +0.042 |
+| pc_cap | +0.075 | +0.076 | +0.008 | -0.002 |
+| pc_sink | +0.044 | +0.047 | +0.055 | +0.058 |
+| pc_vi | +0.015 | +0.009 | +0.061 | +0.048 |
+| pc_thr | -0.043 | -0.043 | -0.023 | -0.023 |
+| every group together | +0.531 | +0.418 | +0.940 | +0.738 |
+
+The single groups add up to the whole within 0.02% in every run. The comparator's share fell by a
+factor of four at tt and by a third at slow, -40 C, where its hysteretic stage and output still
+carry 0.36 ns of t_over a step. The latch's share moved little: at slow most of it is no longer
+t_over (-0.10 ns against -0.15 ns before) but dV, through the gate swing of the threshold switches
+that its qs and qbs drive. pc_rev now moves t_over and t_rec by -1.49 and +1.27 ns a step at slow
+(-0.53 and +0.28 ns before), nearly cancelling. No single group left carries more than 0.29% a
+step, so a further cut of the supply term needs the whole decision path and the OTA's headroom on
+a supply of their own.
