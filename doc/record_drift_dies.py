@@ -108,7 +108,7 @@ def summary(corner, dies):
     over_limit = sum(1 for drift in drifts if drift > LIMIT_PCT)
     return (f"At {corner} {len(good)} dies gave a drift at {points} points each and {failed} failed. "
             f"The drift is least {drifts[0]:.3f}%, median {statistics.median(drifts):.3f}% and most "
-            f"{drifts[-1]:.3f}%, with {over_watch} dies over {WATCH_PCT}% and {over_limit} over {LIMIT_PCT}%.")
+            f"{drifts[-1]:.3f}%, with {over_watch} of them over {WATCH_PCT}% and {over_limit} over {LIMIT_PCT}%.")
 
 
 def expected(text):

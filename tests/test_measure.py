@@ -600,10 +600,8 @@ UNEQUAL = [dict(slope_rise=0.8e6, slope_fall=1.2e6, over_high=6e-3, over_low=3e-
            dict(slope_rise=1.2e6, slope_fall=0.8e6, over_high=3e-3, over_low=6e-3, rec_rise=5e-9, rec_fall=9e-9)]
 
 
-@pytest.mark.parametrize("shape", UNEQUAL)
-def test_split_of_a_known_oscillator_in_either_order(shape):
-    times, outp, vth, q, _ = relaxation(**shape)
-    split = measure.half_period_split(times, outp, vth, q, 1.2)
+def assert_split(split, shape):
+    """The split against the known answer of relaxation() with shape."""
     dv_s, t_over, t_rec, half_period = expected_split(**shape)
     assert split.dv == pytest.approx(0.1, rel=1e-9)
     assert split.slope == pytest.approx(1.0e6, rel=1e-9)
@@ -616,6 +614,12 @@ def test_split_of_a_known_oscillator_in_either_order(shape):
     assert split.t_over_pct == pytest.approx(t_over / half_period * 100, rel=1e-9)
     assert split.dv_s_pct + split.t_over_pct + split.t_rec_pct == pytest.approx(100.0, rel=1e-12)
     assert split.half_periods == 6
+
+
+@pytest.mark.parametrize("shape", UNEQUAL)
+def test_split_of_a_known_oscillator_in_either_order(shape):
+    times, outp, vth, q, _ = relaxation(**shape)
+    assert_split(measure.half_period_split(times, outp, vth, q, 1.2), shape)
 
 
 def test_split_near_the_first_cut_at_typical():
@@ -656,17 +660,7 @@ OFFSET = [dict(offset=6e-3, over_high=10e-3, over_low=-2e-3),
 def test_split_of_a_die_with_an_offset_in_either_sign(die, order):
     shape = dict(order, over_high=die["over_high"], over_low=die["over_low"])
     times, outp, vth, q, _ = relaxation(offset=die["offset"], **shape)
-    split = measure.half_period_split(times, outp, vth, q, 1.2)
-    dv_s, t_over, t_rec, half_period = expected_split(**shape)
-    assert split.dv == pytest.approx(0.1, rel=1e-9)
-    assert split.slope == pytest.approx(1.0e6, rel=1e-9)
-    assert split.dv_s == pytest.approx(dv_s, rel=1e-9)
-    assert split.t_over == pytest.approx(t_over, rel=1e-9)
-    assert split.t_rec == pytest.approx(t_rec, rel=1e-6)
-    assert split.half_period == pytest.approx(half_period, rel=1e-9)
-    assert split.overshoot_high == pytest.approx(die["over_high"], rel=1e-9)
-    assert split.overshoot_low == pytest.approx(die["over_low"], rel=1e-9)
-    assert split.half_periods == 6
+    assert_split(measure.half_period_split(times, outp, vth, q, 1.2), shape)
 
 
 def test_split_of_a_die_near_the_first_cut_at_slow():

@@ -44,14 +44,14 @@ def test_known_die_gives_its_row_and_the_generated_line(tmp_path):
     assert ("| slow | 2 | 2 | 13 | 3.9977 | 1.523 | 1.578 | -40 C, 1.08 V | -1.523 | 107.01 | 12.34 | 5.71 | "
             "+1.574 | +0.553 | |") in text
     assert "At slow 1 dies gave a drift at 5 points each and 0 failed." in text
-    assert "with 1 dies over 1.3% and 1 over 1.5%" in text
+    assert "with 1 of them over 1.3% and 1 over 1.5%" in text
 
 
 @pytest.mark.parametrize("order", [(0.9, 1.4, 1.6), (1.6, 1.4, 0.9)])
 def test_summary_picks_least_median_and_most_in_either_order(tmp_path, order):
     logs = {sample: with_drift(DIE, drift) for sample, drift in enumerate(order, start=1)}
     text = record(tmp_path, [run_folder(tmp_path / "run", logs)])
-    assert "The drift is least 0.900%, median 1.400% and most 1.600%, with 2 dies over 1.3% and 1 over 1.5%." in text
+    assert "The drift is least 0.900%, median 1.400% and most 1.600%, with 2 of them over 1.3% and 1 over 1.5%." in text
     for sample, drift in enumerate(order, start=1):
         assert f"| slow | {sample} | 2 | 13 | 3.9977 | {drift:.3f} |" in text
         assert f"| {-drift:+.3f} |" in text
@@ -63,7 +63,7 @@ def test_corners_are_summed_apart(tmp_path):
                          "drift_dies_nine")
     text = record(tmp_path, [slow, typical], "slow=1,tt=2")
     assert "At slow 1 dies" in text and "most 1.600%" in text
-    assert "At tt 2 dies" in text and "median 0.750% and most 0.800%, with 0 dies over 1.3%" in text
+    assert "At tt 2 dies" in text and "median 0.750% and most 0.800%, with 0 of them over 1.3%" in text
 
 
 def test_failed_dies_are_listed_with_their_error(tmp_path):

@@ -67,14 +67,16 @@ clk has no runt pulse.
 
 ## 2 Results
 
-The figures below are from the CI run of `make check` on a clean clone of commit 84ca168 on
-2026-12-26 (33.8 min on 8 cores; `signoff run signoff/ota.toml` SIGNOFF PASS, `signoff run
+The figures below are from the CI run of `make check` on a clean clone of commit cc5a5bd on
+2026-12-26 (41.3 min on 8 cores; `signoff run signoff/ota.toml` SIGNOFF PASS, `signoff run
 signoff/pintail.toml` SIGNOFF OPEN with every failed row on the pending list; later commits change
-only documents and the pending list). In every oscillator bench pc_ota is the netlist
-that Magic extracted from its layout (capacitance only, 661 fF of wiring) and the other blocks are
-schematics with estimated wire loads; the netlist column of signoff's values.csv still says
-"schematic" for these rows. The locked limits are the specification's; rows marked "own" are the
-project's design targets from the reviews.
+only documents, records, plots, the pending list's text and test code). In every oscillator bench
+pc_ota is the netlist that Magic extracted from its layout (capacitance only, 835 wiring
+capacitors, 661 fF) and the other blocks are schematics with estimated wire loads. The netlist
+column of signoff's values.csv says "schematic" for these rows; row core_extracted, which counts
+the wiring capacitors of the pc_ota that bench drift simulates, stands in for it (pending item
+core_view). The locked limits are the specification's; rows marked "own" are the project's design
+targets from the reviews.
 
 The table lists the main rows at the three corners (tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V,
 wcs passives; fast: ff, 125 C, 1.32 V, bcs passives). The model column gives the same figure from
@@ -83,44 +85,47 @@ as tt / slow / fast.
 
 | row | limit | tt | slow | fast | view | model | status |
 |---|---|---|---|---|---|---|---|
-| trim code at 27 C, 1.2 V | | 52 | 14 | 104 | extracted core | 51 / 13 / 103 (search) | |
-| trimmed frequency (MHz) | | 3.9904 | 3.9906 | 3.9967 | extracted core | 3.9952 / 4.0007 / 4.0021 | |
-| trimmed_tt: error at the nearest code | 0.5% | 0.24% | | | extracted core | | met |
-| drift over -40 to 125 C, 1.08 to 1.32 V | 1.5% | 1.05% | 1.35% | 0.81% | extracted core | | met |
-| accuracy: error from 4.00 MHz over the same | 2% | 1.29% | 1.59% | 0.89% | extracted core | | met |
-| stretch: drift | 0.75% | 1.05% | 1.35% | 0.81% | extracted core | | missed (stretch) |
-| f at code 0, 27 C, 1.2 V (MHz) | 4.00 or more | 5.205 | 4.320 | 6.380 | extracted core | 5.188 / 4.307 / 6.358 | met |
-| f at code 127, 27 C, 1.2 V (MHz) | 4.00 or less | 3.009 | 2.486 | 3.701 | extracted core | 3.004 / 2.487 / 3.694 | met |
-| f at code 0, 40 mismatch samples, least (MHz) | 4.00 or more | | 4.232 | 6.266 | extracted core | | met |
-| f at code 127, 40 mismatch samples, most (MHz) | 4.00 or less | | 2.533 | 3.768 | extracted core | | met |
-| trim steps 0-1 to 63-64 | more than 0, at most 0.8% | 0.554% to 0.689% | | | extracted core | | met |
-| headroom: least Vds - Vdsat, 40 samples | 50 mV | | 64.7 mV | | extracted core | | met |
-| headroom: OTA DC gain, 40 samples | 50 dB | | 51.54 dB | | extracted core | | met |
+| trim code at 27 C, 1.2 V | | 54 | 16 | 107 | extracted core | 53 / 15 / 106 (search) | |
+| trimmed frequency (MHz) | | 4.0011 | 3.9944 | 3.9972 | extracted core | | |
+| trimmed_tt: error at the nearest code | 0.5% | 0.03% | | | extracted core | | met |
+| drift over -40 to 125 C, 1.08 to 1.32 V | 1.5% | 0.74% | 1.00% | 0.81% | extracted core | | met |
+| accuracy: error from 4.00 MHz over the same | 2% | 0.71% | 1.14% | 0.87% | extracted core | | met |
+| stretch: drift | 0.75% | 0.74% | 1.00% | 0.81% | extracted core | | met at tt, missed by 0.25% (slow) and 0.06% (fast) |
+| own: drift_dies, 4 mismatch dies at slow | 1.5% | | 0.99 to 1.25% | | extracted core | | met |
+| own: supply_shift, f(1.32 V) - f(1.08 V) at 27 C | 0.5% | 0.95% | 1.22% | 0.72% | extracted core | | missed, pending |
+| f at code 0, 27 C, 1.2 V (MHz) | 4.00 or more | 5.280 | 4.381 | 6.476 | extracted core | 5.263 / 4.328 / 6.437 | met |
+| f at code 127, 27 C, 1.2 V (MHz) | 4.00 or less | 3.035 | 2.507 | 3.735 | extracted core | 3.030 / 2.492 / 3.743 | met |
+| f at code 0, 40 mismatch samples, least (MHz) | 4.00 or more | | 4.296 | 6.366 | extracted core | | met |
+| f at code 127, 40 mismatch samples, most (MHz) | 4.00 or less | | 2.555 | 3.803 | extracted core | | met |
+| trim steps 0-1 to 63-64 | more than 0, at most 0.8% | 0.561% to 0.698% | | | extracted core | | met |
+| headroom: least Vds - Vdsat, 40 samples | 50 mV | | 65.4 mV | | extracted core | | met |
+| headroom: OTA DC gain, 40 samples | 50 dB | | 51.55 dB | | extracted core | | met |
 | headroom: cycles in 2 us, 40 samples | 4 | | 5 | | extracted core | | met |
-| stretch: cycles at 1.0 V, slow, 27 C | 4 | | 5 | | extracted core | | met |
+| stretch: cycles at 1.0 V, slow, 27 C | 4 | | 6 | | extracted core | | met |
 | integrator phase margin, codes 0 and 127 | 55 deg | 88.1 | 88.3 | 88.0 | extracted core | | met |
 | CMFB phase margin | 45 deg | 79.2 | 95.7 | 83.2 | extracted core | | met |
 | input servo phase margin | 45 deg | 93.7 | 97.8 | 91.2 | extracted core | | met |
 | V-to-I phase margin | 45 deg | 68.2 | 67.2 | 71.1 | extracted core | | met |
 | OTA and bias devices out of saturation | 0 | 0 | 0 | 0 | extracted core | | met |
 | first edge after en (us) | 10 | 4.02 | 4.87 | 3.34 | extracted core | 4.04 / 4.94 / 3.37 | met |
-| first edge after a 2 us supply ramp (us) | 10 | 3.33 | 4.38 | 2.40 | extracted core | | met |
-| supply current, code 64 (uA) | 300 | 221.3 | | | extracted core | | met |
-| model against transistors, codes 0, 64, 127 | 1% | 0.35% | 0.20% | 0.39% | model, extracted core | | met |
+| first edge after a 2 us supply ramp (us) | 10 | 3.33 | 4.38 | 2.39 | extracted core | | met |
+| supply current, code 64 (uA) | 300 | 249.7 | | | extracted core | | met |
+| model against transistors, codes 0, 64, 127 | 1% | 0.34% | 0.21% | 0.42% | model, extracted core | | met |
 | search on the model: codes from the nearest | 0 | 0 | 0 | 0 | model | | met |
 | search bench on the model: failed cases of 388 | 0 | 0 | | | model, RTL | | met |
 | search reset test: unknown output bits | 0 | 0 | | | RTL | | met |
 | flow: route violations | 0 | 0 | | | routed | | met |
 | flow: worst slack at slow, at fast, 5% derate (ns) | 0 | 0.520, 0.187 | | | routed | | met |
+| own: core_extracted, wiring capacitors in the simulated pc_ota | 1 | 835 | 835 | 835 | extracted core | | met |
 | own: clk edges before run, runt pulses | 0 | 0, 0 | 0, 0 | 0, 0 | extracted core | | met |
 | own: extra decisions, oscillator and decision path | 0 | 0, 0 | 0, 0 | 0, 0 | extracted core; schematic | | met |
-| own: outp step at a reversal (mV) | 1 | 0.80 | 1.93 | 0.40 | extracted core | | missed, pending |
-| own: decision delay t_d (ns) | 2 | 4.87 | 5.63 | 4.62 | schematic | | missed, pending |
-| own: t_d, analog and CMOS parts (ns) | CMOS 0.5 | 4.11, 1.23 | 4.28, 1.65 | 4.01, 0.89 | schematic | | missed, pending |
-| own: t_d spread over -40 to 125 C (ns) | 0.2 | 1.02 | 1.23 | 0.94 | schematic | | missed, pending |
-| own: integrator lag t_rec at the trim point (ns) | 3 | 5.16 | 5.63 | 4.61 | extracted core | | missed, pending |
-| own: change of t_rec, of t_over over the nine points | 0.3% | 0.59%, 0.87% | 0.60%, 1.46% | 0.53%, 0.65% | extracted core | | missed, pending |
-| own: f change with OTA tail at 0.8 and 1.2 times | 0.1% | 0.93% | | | extracted core | | missed, pending |
+| own: outp step at a reversal (mV) | 1 | 0.74 | 1.91 | 0.59 | extracted core | | missed, pending |
+| own: decision delay t_d (ns) | 2 | 4.08 | 4.59 | 3.93 | schematic | | missed, pending |
+| own: t_d, analog and CMOS parts (ns) | CMOS 0.5 | 3.46, 1.00 | 3.60, 1.45 | 3.40, 0.78 | schematic | | missed, pending |
+| own: t_d spread over -40 to 125 C (ns) | 0.2 | 0.63 | 0.83 | 0.59 | schematic | | missed, pending |
+| own: integrator lag t_rec at the trim point (ns) | 3 | 4.90 | 5.31 | 4.35 | extracted core | | missed, pending |
+| own: change of t_rec, of t_over over the nine points | 0.3% | 0.40%, 0.66% | 0.42%, 1.31% | 0.37%, 0.49% | extracted core | | missed, pending |
+| own: f change with OTA tail at 0.8 and 1.2 times | 0.1% | 0.94% | | | extracted core | | missed, pending |
 
 The drawn core is signed off alone in `signoff/ota.toml` (kind analog).
 
@@ -136,19 +141,20 @@ The drawn core is signed off alone in `signoff/ota.toml` (kind analog).
 
 The other two planted faults are in `signoff/pintail.toml`: ithr_mirror, six fingers on the
 threshold copy of the bias mirror, which moves the model's I_thr by a fifth, fails bracket_top
-(3.695 MHz at code 0, slow); search_last_code, a search that keeps its last code, fails
+(3.739 MHz at code 0, slow); search_last_code, a search that keeps its last code, fails
 search_bench (127 failed cases).
 
-At code 46, tt, 27 C, 1.2 V the oscillator gives 4.1163 MHz with the schematic pc_ota and
-4.1020 MHz with the one extracted (-0.35%, a dev run of the same deck on commit 9743d87). The
-half period at the trim point splits into dV/S, t_over and t_rec as 109.41,
-10.74 and 5.16 ns (tt), 107.50, 12.16 and 5.63 ns (slow), and 111.33, 9.16 and 4.61 ns (fast).
-The worst point of each corner changes f by -1.05% (tt, -40 C, 1.08 V), -1.35% (slow, -40 C,
-1.08 V) and -0.81% (fast, 125 C, 1.08 V); in % of the half period, dV/S moves -0.10, -0.12 and
-+0.46, t_over +0.87, +1.46 and -0.17, and t_rec +0.29, +0.04 and +0.52 there.
+The half period at the trim point splits into dV/S, t_over and t_rec as 110.48, 9.59 and 4.90 ns
+(tt), 108.83, 11.03 and 5.31 ns (slow), and 112.61, 8.12 and 4.35 ns (fast). The worst point of
+each corner changes f by -0.74% (tt, 125 C, 1.08 V), -1.00% (slow, -40 C, 1.08 V) and -0.81%
+(fast, 125 C, 1.08 V); in % of the half period, dV/S moves +0.43, -0.12 and +0.48, t_over -0.08,
++1.31 and -0.03, and t_rec +0.40, -0.18 and +0.36 there. On mismatch dies (`make drift-dies`,
+doc/records/drift_dies.md, the same circuit) 20 dies at slow drift 0.95 to 1.32% (median 1.12%)
+and 10 dies at tt 0.73 to 1.04% (median 0.89%). The decision path, its attempts and the supply
+term block by block are in doc/design-notes.md, sections 18 and 19.
 
 The model, the trim search and the production trim procedure are described in the datasheet,
-`doc/datasheet.md`. The model is within 0.39% of the transistors at codes 0, 64 and 127 at every
+`doc/datasheet.md`. The model is within 0.42% of the transistors at codes 0, 64 and 127 at every
 corner, and the trim search lands on the model's nearest code at each. Through the stock OpenROAD
 flow the search takes 937 standard cells and routes with no violation.
 
@@ -159,26 +165,27 @@ over temperature and supply at each corner, against the 4.00 MHz +- 2% band.
 
 The table gives each bench's span in that run, from the times of its run folders, counted from
 the start of `signoff run signoff/pintail.toml`. The benches overlap and share the 8 cores; each
-whole-oscillator transient takes about half a minute to a minute of one core. The run took 33.8
-minutes, over the 30 minutes that CI aims at, and this stays on the pending list (ci_time). The
-run took 248 core-minutes, 31 minutes on 8 cores even when packed, and bench bracket's 166
-transients from power-up take about 70 of them.
+whole-oscillator transient takes about half a minute to a minute of one core. The run took 41.3
+minutes, under the 45 minutes that bound it but over the 30 minutes that CI aims at, and this
+stays on the pending list (ci_time). Its ngspice runs took 332 core-minutes, 41 minutes on 8 cores
+even when packed: bench bracket 89, headroom 71, drift 42 and drift_dies 38 of them.
 
 | bench | runs (corners and samples) | from (min) | to (min) | span (min) |
 |---|---|---|---|---|
-| drift | 3 (13 transients each) | 0.0 | 8.5 | 8.5 |
-| bracket | 83 (2 transients each) | 0.0 | 13.9 | 13.9 |
-| steps | 1 (13 transients) | 13.3 | 19.7 | 6.4 |
-| headroom | 41 | 13.4 | 24.0 | 10.6 |
-| stab | 3 | 22.3 | 23.6 | 1.4 |
-| startup | 3 (4 transients each) | 23.2 | 29.7 | 6.5 |
-| supply | 1 | 23.5 | 25.3 | 1.8 |
-| model | 3 (3 transients and the block benches, twice at slow and fast) | 23.6 | 28.3 | 4.7 |
-| search_tb | 1 (Icarus, 388 cases) | 24.0 | 27.4 | 3.5 |
-| flow | 1 (the stock flow and two timing runs) | 25.3 | 29.8 | 4.5 |
-| delay | 3 (9 points each) | 27.1 | 30.7 | 3.6 |
-| tail | 1 (3 transients) | 28.0 | 30.9 | 2.9 |
-| faults (cmfb_bypass: stab; ithr_mirror: bracket; search_last_code: search_tb) | 3 | 30.9 | 33.4 | 2.5 |
+| drift | 3 (13 transients each) | 0.0 | 8.6 | 8.6 |
+| bracket | 83 (2 transients each) | 0.0 | 14.5 | 14.5 |
+| steps | 1 (13 transients) | 13.6 | 20.3 | 6.7 |
+| headroom | 41 | 13.6 | 25.2 | 11.6 |
+| stab | 3 | 23.4 | 24.0 | 0.7 |
+| startup | 3 (4 transients each) | 23.7 | 31.5 | 7.8 |
+| supply | 1 | 24.0 | 25.6 | 1.6 |
+| model | 3 (3 transients and the block benches, twice at slow and fast) | 24.5 | 29.0 | 4.5 |
+| search_tb | 1 (Icarus, 388 cases) | 25.2 | 30.7 | 5.4 |
+| flow | 1 (the stock flow and two timing runs) | 25.6 | 30.4 | 4.8 |
+| delay | 3 (9 points each) | 28.1 | 33.2 | 5.1 |
+| drift_dies | 4 dies at slow (8 transients each) | 29.1 | 37.2 | 8.1 |
+| tail | 1 (3 transients) | 31.5 | 34.6 | 3.1 |
+| faults (cmfb_bypass: stab; ithr_mirror: bracket; search_last_code: search_tb) | 3 | 37.2 | 40.9 | 3.7 |
 
 ## 3 Use
 

@@ -83,8 +83,9 @@ The runs that made the figures are listed first. A figure in the tables names it
 
 | run | what was run | view |
 |---|---|---|
-| A | CI run of `make check` (.ci/run) on a clean clone of commit 84ca168 | pc_ota extracted from its layout, other blocks schematics; the model |
-| B | `make schematic-records` on commit 644a2b1 (signoff sim of benches drift, bracket, supply and startup, no samples); ip/ is unchanged since | every block a schematic |
+| A | CI run of `make check` (.ci/run) on a clean clone of commit cc5a5bd | pc_ota extracted from its layout, other blocks schematics; the model |
+| B | `make schematic-records` on the circuit of commit cc5a5bd (signoff sim of benches drift, bracket, supply and startup, no samples) | every block a schematic |
+| C | `make drift-dies` on the circuit of commit cc5a5bd (bench drift at all nine points on 20 mismatch dies at slow and 10 at tt, seeds 1 to N) | pc_ota extracted, other blocks schematics |
 
 The table gives each figure at the slow, tt and fast corners, as min, typ and max over them, for
 each view. The model takes its parameters from block benches at the corner's process and at the
@@ -92,33 +93,38 @@ conditions in the table (at slow and fast they are taken again at 27 C and 1.2 V
 
 | parameter | conditions | view | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|---|
-| frequency at the trimmed code | 27 C, 1.2 V | extracted | 3.9904 | 3.9904 | 3.9967 | MHz | A |
-| | | schematic | 3.9969 | 4.0038 | 4.0038 | MHz | B |
-| | | model | 3.9952 | 3.9952 | 4.0021 | MHz | A |
-| drift from the trimmed frequency | -40 to 125 C, 1.08 to 1.32 V | extracted | | 1.05 | 1.35 | % | A |
-| | | schematic | | 1.02 | 1.34 | % | B |
-| error from 4.00 MHz after trim | -40 to 125 C, 1.08 to 1.32 V | extracted | | 1.29 | 1.59 | % | A |
-| | | schematic | | 0.92 | 1.26 | % | B |
-| frequency at code 0 | 27 C, 1.2 V | extracted | 4.320 | 5.205 | 6.380 | MHz | A |
-| | | schematic | 4.334 | 5.225 | 6.411 | MHz | B |
-| | | model | 4.307 | 5.188 | 6.358 | MHz | A |
-| frequency at code 127 | 27 C, 1.2 V | extracted | 2.486 | 3.009 | 3.701 | MHz | A |
-| | | schematic | 2.488 | 3.014 | 3.711 | MHz | B |
-| | | model | 2.487 | 3.004 | 3.694 | MHz | A |
-| trim step, codes 0-1 and each major carry | tt, 27 C, 1.2 V | extracted | 0.554 | | 0.689 | % | A |
+| frequency at the trimmed code | 27 C, 1.2 V | extracted | 3.9944 | 3.9972 | 4.0011 | MHz | A |
+| | | schematic | 3.9945 | 3.9991 | 4.0076 | MHz | B |
+| | | model, the search's code | 3.9985 | 4.0042 | 4.0081 | MHz | A |
+| drift from the trimmed frequency | -40 to 125 C, 1.08 to 1.32 V | extracted | | 0.74 | 1.00 | % | A |
+| | | schematic | | 0.70 | 0.98 | % | B |
+| | the same, 20 dies at slow and 10 at tt | extracted | 0.73 | 0.89 | 1.32 | % | C |
+| change from 1.08 to 1.32 V at 27 C (supply_shift) | trimmed code | extracted | 0.72 | 0.95 | 1.22 | % | A |
+| error from 4.00 MHz after trim | -40 to 125 C, 1.08 to 1.32 V | extracted | | 0.71 | 1.14 | % | A |
+| | | schematic | | 0.72 | 0.90 | % | B |
+| frequency at code 0 | 27 C, 1.2 V | extracted | 4.381 | 5.280 | 6.476 | MHz | A |
+| | | schematic | 4.395 | 5.301 | 6.509 | MHz | B |
+| | | model | 4.328 | 5.263 | 6.437 | MHz | A |
+| frequency at code 127 | 27 C, 1.2 V | extracted | 2.507 | 3.035 | 3.735 | MHz | A |
+| | | schematic | 2.510 | 3.040 | 3.745 | MHz | B |
+| | | model | 2.492 | 3.030 | 3.743 | MHz | A |
+| trim step, codes 0-1 and each major carry | tt, 27 C, 1.2 V | extracted | 0.561 | | 0.698 | % | A |
 | first clk edge after en rises | code 64, own corner | extracted | 3.34 | 4.02 | 4.87 | us | A |
 | | | schematic | 3.34 | 4.02 | 4.87 | us | B |
 | | | model | 3.37 | 4.04 | 4.94 | us | A |
-| first clk edge after a 2 us supply ramp | code 64, own corner | extracted | 2.40 | 3.33 | 4.38 | us | A |
-| supply current while running | code 64, own corner | extracted | | 221.3 | | uA | A |
-| | | schematic | 152.4 | 221.8 | 342.0 | uA | B |
-| model against transistors | codes 0, 64, 127, own corner | model | | 0.35 | 0.39 | % | A |
+| first clk edge after a 2 us supply ramp | code 64, own corner | extracted | 2.39 | 3.33 | 4.38 | us | A |
+| supply current while running | code 64, own corner | extracted | | 249.7 | | uA | A |
+| | | schematic | 169.4 | 250.3 | 391.4 | uA | B |
+| model against transistors | codes 0, 64, 127, own corner | model | | 0.34 | 0.42 | % | A |
 
-The supply current at fast (342 uA, schematic) is above the 300 uA that the specification sets at
-typical only. The stretch row for drift, 0.75%, is missed at every corner. The other stretch row,
-oscillation at 1.0 V at slow, 27 C, holds (5 cycles in 2 us, run A). In 40 mismatch samples at
-slow and fast, code 0 stays above and code 127 below 4.00 MHz (least f0 4.232 MHz at slow and
-6.266 MHz at fast, most f127 2.533 and 3.768 MHz, run A).
+The supply current at fast (391 uA, schematic) is above the 300 uA that the specification sets at
+typical only. The stretch row for drift, 0.75%, is met at tt (0.74%) and missed at slow (1.00%)
+and fast (0.81%). The other stretch row, oscillation at 1.0 V at slow, 27 C, holds (6 cycles in 2
+us, run A). In 40 mismatch samples at slow and fast, code 0 stays above and code 127 below 4.00 MHz
+(least f0 4.296 MHz at slow and 6.366 MHz at fast, most f127 2.555 and 3.803 MHz, run A). The
+frequency rises with supply: from 1.08 to 1.32 V at 27 C it moves 0.95% at tt, 1.22% at slow and
+0.72% at fast (run A), more than the 0.5% that the project aims at (doc/design-notes.md, sections
+18 and 19).
 
 The plot below (run A, generated by doc/plot_drift.py) shows the trimmed frequency at each corner
 over temperature and supply against the 4.00 MHz +-2% band.
@@ -128,14 +134,14 @@ over temperature and supply against the 4.00 MHz +-2% band.
 ## 5 Trim range and step
 
 Code 0 gives the highest frequency and code 127 the lowest. At 27 C and 1.2 V the range spans
-4.32 to 2.49 MHz at slow, 5.20 to 3.01 MHz at tt and 6.38 to 3.70 MHz at fast, so 4.00 MHz lies
-inside it at every corner with room for mismatch. A step of one code is 0.554 to 0.689% at the
+4.38 to 2.51 MHz at slow, 5.28 to 3.03 MHz at tt and 6.48 to 3.74 MHz at fast, so 4.00 MHz lies
+inside it at every corner with room for mismatch. A step of one code is 0.561 to 0.698% at the
 carries (tt), so the nearest code lies within about 0.35% of 4.00 MHz. Every step lowers the
 frequency.
 
 The plot below shows frequency against code on the model at each corner's own temperature and
-supply, with the transistor runs at codes 0, 64 and 127 (generated by doc/record_model.py from run
-A; the table is doc/records/model_f_code.md).
+supply, with the transistor runs at codes 0, 64 and 127 (generated by doc/record_model.py from
+`make model-records` on the circuit of commit cc5a5bd; the table is doc/records/model_f_code.md).
 
 ![frequency against trim code](f_code.png)
 
@@ -150,8 +156,8 @@ code 64 (run A, generated by doc/plot_startup.py).
 
 ![start-up after en rising](startup.png)
 
-The supply current is taken from a transient over whole periods at code 64. clk is the latch's qb
-through a buffer sized for 100 fF, the load in every bench.
+The supply current is taken from a transient over whole periods at code 64. clk is the inverse of
+the latch's q through a buffer sized for 100 fF, the load in every bench.
 
 ## 7 Production trim
 
@@ -243,9 +249,9 @@ The table gives the model's error against the whole oscillator on transistors (r
 
 | corner | f at code 0, transistors / model (MHz) | code 64 | code 127 | err_pct |
 |---|---|---|---|---|
-| slow (-40 C, 1.08 V) | 4.2579 / 4.2530 | 3.1046 / 3.0984 | 2.4676 / 2.4658 | 0.20 |
-| tt (27 C, 1.2 V) | 5.2031 / 5.1876 | 3.7880 / 3.7749 | 3.0105 / 3.0037 | 0.35 |
-| fast (125 C, 1.32 V) | 6.3818 / 6.3604 | 4.6631 / 4.6448 | 3.7189 / 3.7150 | 0.39 |
+| slow (-40 C, 1.08 V) | 4.3336 / 4.3282 | 3.1459 / 3.1392 | 2.4941 / 2.4921 | 0.21 |
+| tt (27 C, 1.2 V) | 5.2776 / 5.2628 | 3.8285 / 3.8154 | 3.0365 / 3.0296 | 0.34 |
+| fast (125 C, 1.32 V) | 6.4607 / 6.4371 | 4.7067 / 4.6870 | 3.7472 / 3.7425 | 0.42 |
 
 The temperature and supply coefficients of the model's terms default to zero. The model is
 therefore right at the point where its parameters were taken, and its drift over temperature and
@@ -256,20 +262,21 @@ supply has not been characterised.
 The items below miss the project's own design targets, set by the reviews of the plan, or are parts
 of the check that were not run. They are kept on the pending list (signoff/pending). None of them
 is a row of the specification, and the specification's rows are met in run A. The figures are from
-run A and, for vth_settle, switch_overdrive and ota_hot_headroom, from the runs named in
+run A and, for switch_overdrive, ota_hot_headroom and crossing_fs_delay, from the runs named in
 doc/design-notes.md, sections 12 and 13.
 
 | item | figure | target |
 |---|---|---|
-| reversal_step: outp step at a current reversal | 1.93 mV at slow (tt 0.80, fast 0.40) | 1 mV |
-| decision_delay: t_d from threshold crossing to reversal | 5.63 ns at slow (tt 4.87, fast 4.62) | 2 ns |
-| decision_delay_spread: t_d over -40 to 125 C | 1.23 ns at slow (tt 1.02, fast 0.94) | 0.2 ns |
-| decision_delay_cmos: CMOS part of t_d | 1.65 ns at slow (tt 1.23, fast 0.89) | 0.5 ns |
-| integrator_lag: t_rec at the trim point | 5.63 ns at slow (tt 5.16, fast 4.61) | 3 ns |
-| integrator_lag_spread: change of t_rec over the nine points | 0.60% at slow (tt 0.59, fast 0.53) | 0.3% |
-| overshoot_spread: change of t_over over the nine points | 1.46% at slow (tt 0.87, fast 0.65) | 0.3% |
-| tail_sensitivity: f change with the OTA tail at 0.8 and 1.2 times | 0.93% at tt | 0.1% |
-| vth_settle: vth within 1 mV after a q edge, slow, 40 samples | 10.95 to 12.43 ns | 5 ns |
+| supply_shift: f change from 1.08 to 1.32 V at 27 C | 1.22% at slow (tt 0.95, fast 0.72), after three attempts | 0.5% |
+| reversal_step: outp step at a current reversal | 1.91 mV at slow (tt 0.74, fast 0.59) | 1 mV |
+| decision_delay: t_d from threshold crossing to reversal | 4.59 ns at slow (tt 4.08, fast 3.93) | 2 ns |
+| decision_delay_spread: t_d over -40 to 125 C | 0.83 ns at slow (tt 0.63, fast 0.59) | 0.2 ns |
+| decision_delay_cmos: CMOS part of t_d | 1.45 ns at slow (tt 1.00, fast 0.78) | 0.5 ns |
+| integrator_lag: t_rec at the trim point | 5.31 ns at slow (tt 4.90, fast 4.35) | 3 ns |
+| integrator_lag_spread: change of t_rec over the nine points | 0.42% at slow (tt 0.40, fast 0.37) | 0.3% |
+| overshoot_spread: change of t_over over the nine points | 1.31% at slow (tt 0.66, fast 0.49) | 0.3% |
+| tail_sensitivity: f change with the OTA tail at 0.8 and 1.2 times | 0.94% at tt | 0.1% |
+| vth_settle: vth within 1 mV after a q edge, slow, 40 samples | 11.38 to 12.79 ns | 5 ns |
 | switch_overdrive: overdrive of the tap, reversal, reset and trim switches at ss, -40 C | under 150 mV on one half | 150 mV |
 | ota_hot_headroom: OTA Vds - Vdsat at 125 C, 1.08 V | 36 mV (NMOS sink, ff), 16 mV (PMOS cascode, ss, wcs) | 50 mV |
 | startup_ramp_1ms: first edge after a 1 ms supply ramp | not run: too long for a CI transient; the 2 us ramp is run | 10 us |

@@ -380,6 +380,13 @@ operating point failed with every method and step that run_point tries ("Transie
 timestep too small"), a sample that runs from power-up. CI time stays on the pending list
 (ci_time).
 
+The CI run of commit cc5a5bd, with bench drift_dies (4 mismatch dies at slow, 8 transients each)
+added, took 41.3 min, within the 45 minutes that bound it. Its ngspice runs took 332 core-minutes:
+bracket 89, headroom 71, drift 42, drift_dies 38, delay 25, startup 24, model 20 and steps 13. The
+bracket and headroom figures are higher than the earlier run's because their runs shared the cores
+with more benches at once; the dies started at 29 min and ran last, so they set the end of the
+run. No bench time was cut in this change.
+
 ## 18 The decision path against supply, temperature and dies
 
 Before this change bench drift gave 1.05% (tt), 1.35% (slow) and 0.81% (fast), and on mismatch
@@ -400,6 +407,18 @@ on the oscillator with pc_ota extracted.
 | 1: q and qb from the NOR latch, two comparator output branches | 0.68 / 0.78 / 0.78% | 0.52 / 0.78 / 0.33% | 0.80, not split, 0.95, 1.00% | no |
 | 2: one slewing node, guard, threshold drives from q | 0.74 / 1.00 / 0.81% | 0.95 / 1.22 / 0.72% | 0.99, 1.24, 1.25, 1.03% | yes |
 | 3: attempt 2 with a flat share in the comparator current | slow 1.05% | slow 1.22% | 0.95, 1.08, 1.04, 1.20% | no |
+
+The split behind these figures is given below for the slow corner: the largest change of each
+term from the trim point over the nine points in % (dV/S in % of itself, the others in % of the
+half period) on the nominal die, and the range of the t_over and t_rec changes over the dies of
+each record (the die benches' own figures, from the trim point over their points).
+
+| attempt | nominal dV/S, t_over, t_rec (%) | dies: t_over change (%) | dies: t_rec change (%) |
+|---|---|---|---|
+| before | -0.12 (at the worst point), +1.46, +0.60 | +1.31, +1.57 (seeds 1, 2) | +0.76, +0.55 |
+| 1 | +0.59, +0.83, +0.61 | +0.53 to +0.90 (3 dies) | +0.47 to +0.78 |
+| 2 | +0.61, +1.31, +0.42 | +0.99 to +1.44 | -0.41 to +0.57 |
+| 3 | +0.62, +1.13, +0.42 | +1.05 to +1.34 | +0.42 to +0.51 |
 
 - Attempt 1. The latch's own NOR nodes became q and qb, set and reset went low-active straight
   from the comparator, and the comparator got a second output branch, xn, so that each output was
@@ -431,6 +450,14 @@ attempt 2); the hysteretic stage's cross-coupled loads at half and 1.5 times the
 slow, 27 C, 1.08 and 1.32 V, on attempt 1: the threshold switches at half width (shift 0.85%), the
 reversal switches' NMOS halves at twice the width (0.82%), PMOS-only reversal switches (t_over
 30 ns, the incoming switch late) and the comparator's output mirrors at 0.4 times (1.17%).
+
+`make drift-dies` on the circuit built (the circuit of commit cc5a5bd; its tt dies were run by the
+target's own signoff command beside the slow ones, to share the cores, and the record was then
+written by the target's last step) gives doc/records/drift_dies.md. At slow, 20 dies drift 0.948
+to 1.323%, median 1.120%, and one die (seed 7) lies over the 1.3% that this change aimed at; at
+tt, 10 dies drift 0.728 to 1.036%, median 0.889%. Every die split, with two decisions a period at
+all nine points, and every die drifts most at 1.08 V, at -40 C on 16 of the 20 slow dies and at
+125 C on the other four.
 
 What remains of the supply term is spread over the blocks (section 19). The comparator and the
 latch still carry 0.28 and 0.21% a 0.12 V step at slow, -40 C. Most of the latch's share reaches
