@@ -248,6 +248,6 @@ at 1.08 V, 125 C and at 1.32 V, -40 C.
 | `flow/` | the stock OpenROAD flow's settings, constraints and timing script for the trim search |
 | `benches/` | ngspice decks and command benches, and the measurement code (`measure.py`, `netlist.py`) |
 | `design/` | sizing scripts and their generated tables: the composite resistor share, the OTA's potential distribution |
-| `signoff/` | `pintail.toml`, `ota.toml`, the locked limits and corners, `pending`, and `crossings/` for `make crossings` |
+| `signoff/` | `pintail.toml`, `ota.toml`, the locked limits and corners, `pending`, `crossings/` for `make crossings`, and `records/` for `make supply-blocks` and `make drift-dies` |
 | `tests/` | tests of the measurement and layout code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet (`datasheet.md`), design notes, the design review (`design_review.rst`), long records (`records/`), plots and their scripts |
