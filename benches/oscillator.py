@@ -176,12 +176,13 @@ def run_point(corner, code, temp=None, vdd=None, label=None, **options):
 
 
 def retries(text):
-    """The deck and its retries in the order run_deck tries them, each with
-    what it changes (None for the deck itself)."""
+    """The deck and its retries in the order run_deck tries them, each named
+    by the method and step it runs on."""
     swapped, other = other_method(text)
-    return [(text, None), (swapped, other),
-            (smaller_step(text), f"a {RETRY_STEP_NS} ns step"),
-            (smaller_step(swapped), f"{other} and a {RETRY_STEP_NS} ns step")]
+    method = "method=gear" if other == "method=trap" else "method=trap"
+    step = f"and a {RETRY_STEP_NS} ns step"
+    return [(text, method), (swapped, other),
+            (smaller_step(text), f"{method} {step}"), (smaller_step(swapped), f"{other} {step}")]
 
 
 def run_deck(text, folder, label, columns, first=0):
@@ -194,9 +195,9 @@ def run_deck(text, folder, label, columns, first=0):
     about one run in ten); the last failure stands."""
     tries = retries(text)
     for attempt in range(first, len(tries)):
-        deck_text, change = tries[attempt]
+        deck_text, name = tries[attempt]
         if attempt > first:
-            print(f"# {label}: timestep too small, run again with {change or 'the deck as written'}")
+            print(f"# {label}: timestep too small, run again with {name}")
         try:
             spice.run(deck_text, folder)
             break

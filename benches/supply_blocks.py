@@ -114,15 +114,6 @@ def run_split(corner, code, path, levels, label, first=0):
     return oscillator.run_deck(text, corner.folder / label, label, len(OUTPUTS), first)
 
 
-def method_names(text):
-    """What each retry of the deck runs on, in oscillator.run_deck's order."""
-    method = re.findall(r"method=\w+", text)
-    if len(method) != 1:
-        raise measure.MeasureError("the deck names no single integration method")
-    return [f"{method[0]} and {change}" if change and change.startswith("a ") else change or method[0]
-            for _, change in oscillator.retries(text)]
-
-
 def main():
     started = time.monotonic()
     corner = oscillator.Corner()
@@ -161,7 +152,8 @@ def main():
             unsplit.append(f"{label} ({measure.extra_decisions(counts)} extra decisions)")
         results[label] = (oscillator.frequency(waves, corner.vdd), split)
     f_base, base_split = results["base"]
-    names = method_names(split_deck(oscillator.deck(corner, code, outputs=OUTPUTS), path, base))
+    names = [name for _, name in oscillator.retries(split_deck(oscillator.deck(corner, code, outputs=OUTPUTS),
+                                                                path, base))]
 
     def shift(case):
         variant = runs[case][1]

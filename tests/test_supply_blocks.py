@@ -92,16 +92,23 @@ def test_deck_without_its_supply_source_fails():
         supply_blocks.split_deck(deck, "/run/pc_top_split.spice", {"pc_vi": 1.2})
 
 
-def test_method_names_follow_the_retries_of_run_deck():
+def test_retries_are_named_by_what_they_run_on():
     text = oscillator.deck(Corner(), 52, outputs=supply_blocks.OUTPUTS)
-    assert supply_blocks.method_names(text) == ["method=trap", "method=gear", "method=trap and a 1.5 ns step",
-                                               "method=gear and a 1.5 ns step"]
     found = oscillator.retries(text)
+    assert [name for _, name in found] == ["method=trap", "method=gear", "method=trap and a 1.5 ns step",
+                                           "method=gear and a 1.5 ns step"]
     assert "method=gear" in found[3][0] and " 0 1.5n " in found[3][0]
     assert "method=gear" in found[1][0] and " 0 2.0n " in found[1][0]
+
+
+def test_retries_of_a_gear_deck_start_from_gear():
+    text = oscillator.deck(Corner(), 52, outputs=supply_blocks.OUTPUTS).replace("method=trap", "method=gear")
+    assert [name for _, name in oscillator.retries(text)] == ["method=gear", "method=trap",
+                                                              "method=gear and a 1.5 ns step",
+                                                              "method=trap and a 1.5 ns step"]
 
 
 def test_deck_without_a_method_fails():
     text = oscillator.deck(Corner(), 52, outputs=supply_blocks.OUTPUTS).replace("method=trap", "")
     with pytest.raises(measure.MeasureError):
-        supply_blocks.method_names(text)
+        oscillator.retries(text)
