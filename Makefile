@@ -7,7 +7,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
 .PHONY: all deps sim check test lock signoff pending sweeps resistors pdm crossings clean \
-        records model-records search-dies schematic-records supply-blocks drift-dies
+        records model-records search-dies schematic-records supply-blocks drift-dies supply-steps \
+        characteristics
 
 all: check
 
@@ -118,6 +119,37 @@ drift-dies: deps layout
 	  --out build/records/drift_dies/tt > build/records-drift-dies-tt.log 2>&1
 	$(PYTHON) doc/record_drift_dies.py doc/records/drift_dies.md "make drift-dies" --expect slow=20,tt=10 \
 	  build/records/drift_dies/slow build/records/drift_dies/tt
+
+# Bench supply_steps of signoff/records/ at the three corners, one after the
+# other so that the bench's two workers are all it takes; about 25 minutes a
+# corner. STEPS_OUT moves the runs out of build/.
+STEPS_OUT ?= build/records/supply_steps
+supply-steps: deps layout
+	@mkdir -p $(dir $(STEPS_OUT))
+	-$(SIGNOFF) sim signoff/records/supply_steps.toml supply_steps --corner tt,slow,fast --samples 0 -j 1 \
+	  --out $(STEPS_OUT) > $(STEPS_OUT).log 2>&1
+	$(PYTHON) doc/record_supply_steps.py doc/records/supply_steps.md "make supply-steps" $(STEPS_OUT) \
+	  --corners tt,slow,fast
+
+# Benches drift, jitter and idle of signoff/records/characteristics.toml at the
+# three corners, one after the other, about 70 core-minutes (30 without drift).
+# DRIFT_RUN names the --out folder of an earlier drift run (a CI run's
+# build/signoff/pintail) to read in place of running bench drift again.
+CHARACTERISTICS_OUT ?= build/records/characteristics
+DRIFT_RUN ?=
+CIRCUIT = $(shell git rev-parse --short HEAD 2>/dev/null)$(shell test -z "$$(git status --porcelain -- ip 2>/dev/null)" || echo " with uncommitted changes under ip/")
+characteristics: deps layout
+	@mkdir -p $(CHARACTERISTICS_OUT)
+	@if [ -z "$(DRIFT_RUN)" ]; then \
+	  $(SIGNOFF) sim signoff/records/characteristics.toml drift --corner tt,slow,fast --samples 0 -j 1 \
+	    --out $(CHARACTERISTICS_OUT)/drift > $(CHARACTERISTICS_OUT)/drift.log 2>&1 \
+	    || echo "bench drift: a corner failed or missed a row, see $(CHARACTERISTICS_OUT)/drift.log"; \
+	fi
+	-$(SIGNOFF) sim signoff/records/characteristics.toml jitter idle --corner tt,slow,fast --samples 0 -j 1 \
+	  --out $(CHARACTERISTICS_OUT)/benches > $(CHARACTERISTICS_OUT)/benches.log 2>&1
+	$(PYTHON) doc/record_characteristics.py doc/records/characteristics.md \
+	  "make characteristics on commit $(CIRCUIT) (signoff sim of bench drift$(if $(DRIFT_RUN), read from $(DRIFT_RUN),) and benches jitter and idle of signoff/records/characteristics.toml at tt, slow and fast, no samples)" \
+	  --drift $(or $(DRIFT_RUN),$(CHARACTERISTICS_OUT)/drift) --benches $(CHARACTERISTICS_OUT)/benches
 
 clean:
 	rm -rf build

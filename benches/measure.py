@@ -618,6 +618,49 @@ def settling_times(times, values, edges, tolerance, guard):
     return found
 
 
+# ---------------------------------------------------------------- events while running
+def phases_after(times, values, level, start):
+    """(begin, end) of each phase of the trace, between successive edges of
+    either sense, from the one in progress at start to the last whole one."""
+    found = [time for time, _ in edges(times, values, level)]
+    if not found or found[0] > start:
+        raise MeasureError("no edge before the event: the phase in progress is unknown")
+    phases = [(begin, end) for begin, end in zip(found, found[1:]) if end > start]
+    if not phases:
+        raise MeasureError("no edge after the event")
+    return phases
+
+
+def mean_half_before(times, values, level, start, halves):
+    """Mean of the last `halves` whole phases that end at or before start."""
+    found = [time for time, _ in edges(times, values, level) if time <= start]
+    if halves < 1 or len(found) < halves + 1:
+        raise MeasureError(f"{max(len(found) - 1, 0)} whole phases before the event, need {halves}")
+    return (found[-1] - found[-1 - halves]) / halves
+
+
+def settle_time(times, values, level, start, tolerance, final_periods):
+    """Time from start to the end of the last period (rising edge to rising
+    edge) whose frequency lies outside `tolerance` (relative) of the mean
+    over the last `final_periods` periods, and that final frequency in Hz.
+    The period in progress at start counts; a trace settled from there on
+    gives the time to that period's end."""
+    if tolerance <= 0 or final_periods < 1:
+        raise MeasureError("tolerance and final periods must be positive")
+    rises = crossings(times, values, level, "rise")
+    periods = [(begin, end) for begin, end in zip(rises, rises[1:]) if end > start]
+    if len(periods) < final_periods + 2:
+        raise MeasureError(f"{len(periods)} periods after the event, need {final_periods + 2}")
+    final = final_periods / (periods[-1][1] - periods[-1 - final_periods][1])
+    settled = periods[0][1]
+    for begin, end in periods:
+        if abs(1.0 / (end - begin) - final) > tolerance * final:
+            settled = end
+    if settled > periods[-1 - final_periods][1]:
+        raise MeasureError("the frequency is still moving in the periods that set its final value")
+    return settled - start, final
+
+
 # ---------------------------------------------------------------- double injection
 def read_point(path, columns):
     """The one row of an ngspice 'wrdata' file written after an operating

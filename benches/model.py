@@ -7,10 +7,16 @@ The model's parameters come from the block benches of model_params.py, run
 here at the corner's own temperature and supply.  The whole oscillator then
 runs on transistors at codes 0, 64 and 127 at the same point, and the model
 (model/pc_model.sv, in Icarus) at every code.  err_pct is the largest
-difference of the two at those codes.  At slow and fast the block benches
-run again at 27 C and 1.2 V, where the trim search (rtl/pc_search.sv) runs
-on the model; search_miss is the distance from its code to the model's
-nearest code.
+difference of the two at those codes.
+
+The block benches also run at 27 C, 1.2 V and at the ends of the
+temperature and supply ranges, at the corner's process, which gives each
+term's temperature and supply coefficients.  With its 27 C, 1.2 V
+parameters and those coefficients the model predicts f at the corner's own
+point; drift_err_pct is its largest difference from the same transistor
+runs.  The trim search (rtl/pc_search.sv) runs on the model at 27 C and
+1.2 V; search_miss is the distance from its code to the model's nearest
+code.
 """
 import concurrent.futures
 import pathlib
@@ -25,8 +31,7 @@ import search_tb
 import startup
 
 CODES = (0, 64, 127)
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.2
+TRIM_TEMP, TRIM_VDD = model_params.REFERENCE
 WORKERS = 2
 # As bench bracket, four edges at a 4 ns largest step, but only the last two
 # periods count: at slow, -40 C, 1.08 V the first period after release runs
@@ -37,8 +42,12 @@ MAX_STEP_NS = 4.0
 # tester window of the trim search
 WINDOW_S = 500e-6
 TB_SOURCES = ("benches/model_tb.sv", "model/pc_model.sv", "rtl/pc_search.sv")
-TB_PARAMETERS = ("I_RAMP", "I_THR", "R_T", "C0", "CU", "CP", "S_SLOW", "T_D_SLOW", "S_FAST",
-                 "T_D_FAST", "T_REC_0", "T_REC_64", "T_REC_127", "G_0", "G_64", "G_127", "T_RUN")
+TB_PARAMETERS = (("I_RAMP", "I_THR", "R_T", "C0", "CP")
+                 + tuple(f"C_B{bit}" for bit in range(model_params.BANKS))
+                 + ("S_SLOW", "T_D_SLOW", "S_FAST", "T_D_FAST", "T_REC_0", "T_REC_64", "T_REC_127",
+                    "G_0", "G_64", "G_127", "DV_LOSS_0", "DV_LOSS_64", "DV_LOSS_127", "T_RUN"))
+COEFFICIENTS = tuple(f"{term}_{order}" for term, _, _ in model_params.DRIFT_TERMS
+                     for order in ("TC1", "TC2", "VC1", "VC2"))
 
 
 # ---------------------------------------------------------------- transistors
@@ -60,14 +69,22 @@ def release_time(waves, vdd):
 
 
 # ---------------------------------------------------------------- model
-def tb_parameters(figures, t_run):
-    """Model parameters (SI units) from the block figures of model_params."""
+def tb_parameters(figures, t_run, coefficients=None):
+    """Model parameters (SI units) from the block figures of model_params,
+    with the drift coefficients about 27 C, 1.2 V when given."""
     values = dict(figures)
     values["T_RUN"] = t_run
     missing = [name for name in TB_PARAMETERS if name not in values]
     if missing:
         raise measure.MeasureError("model parameters missing: " + ", ".join(missing))
-    return {name: values[name] for name in TB_PARAMETERS}
+    parameters = {name: values[name] for name in TB_PARAMETERS}
+    if coefficients is not None:
+        missing = [name for name in COEFFICIENTS if name not in coefficients]
+        if missing:
+            raise measure.MeasureError("drift coefficients missing: " + ", ".join(missing))
+        parameters.update({name: coefficients[name] for name in COEFFICIENTS})
+        parameters.update({"T_REF": TRIM_TEMP, "V_REF": TRIM_VDD})
+    return parameters
 
 
 def run_model(folder, parameters, temp, vdd, search):
@@ -160,45 +177,64 @@ def search_miss(frequencies, found, window=WINDOW_S, target=measure.TARGET_MHZ):
 
 
 # ---------------------------------------------------------------- bench
+def block_points(corner):
+    """{(temp, vdd): full} of the block benches: full at the corner's own
+    point and at 27 C, 1.2 V, short at the range ends that are neither."""
+    full = {(corner.temp, corner.vdd), (TRIM_TEMP, TRIM_VDD)}
+    return {point: point in full for point in full | set(model_params.range_points())}
+
+
 def main():
     corner = oscillator.Corner()
-    points = {(corner.temp, corner.vdd), (TRIM_TEMP, TRIM_VDD)}
+    own = (corner.temp, corner.vdd)
+    trim = (TRIM_TEMP, TRIM_VDD)
+    points = block_points(corner)
+
+    # longest first: the full block benches, then the range ends, then the transistors
+    order = sorted(points, key=lambda point: not points[point])
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        blocks = {point: pool.submit(model_params.extract, corner, *point, workers=1,
+                                     full=points[point]) for point in order}
         runs = {code: pool.submit(transistor_point, corner, code) for code in CODES}
-        blocks = {point: pool.submit(model_params.extract, corner, *point, workers=1)
-                  for point in sorted(points)}
-        transistors = {code: run.result() for code, run in runs.items()}
         figures = {point: job.result() for point, job in blocks.items()}
+        transistors = {code: run.result() for code, run in runs.items()}
 
     t_run = max(value[1] for value in transistors.values())
     f_transistor = {code: value[0] for code, value in transistors.items()}
-    own = run_model(corner.folder / "model_corner",
-                    tb_parameters(figures[(corner.temp, corner.vdd)], t_run),
-                    corner.temp, corner.vdd, search=(corner.temp, corner.vdd) == (TRIM_TEMP, TRIM_VDD))
-    if (corner.temp, corner.vdd) == (TRIM_TEMP, TRIM_VDD):
-        trim = own
+    coefficients = model_params.drift_coefficients(figures)
+    at_own = run_model(corner.folder / "model_corner", tb_parameters(figures[own], t_run),
+                       corner.temp, corner.vdd, search=own == trim)
+    if own == trim:
+        at_trim = drifted = at_own
     else:
-        trim = run_model(corner.folder / "model_trim",
-                         tb_parameters(figures[(TRIM_TEMP, TRIM_VDD)], t_run),
-                         TRIM_TEMP, TRIM_VDD, search=True)
+        at_trim = run_model(corner.folder / "model_trim",
+                            tb_parameters(figures[trim], t_run, coefficients),
+                            TRIM_TEMP, TRIM_VDD, search=True)
+        drifted = run_model(corner.folder / "model_drift",
+                            tb_parameters(figures[trim], t_run, coefficients),
+                            corner.temp, corner.vdd, search=False)
 
     for point, values in sorted(figures.items()):
         for name, value in sorted(values.items()):
             print(f"# {point[0]:g} C, {point[1]:g} V: {name} {value:.6g}")
+    for name in COEFFICIENTS:
+        print(f"# drift about {TRIM_TEMP:g} C, {TRIM_VDD:g} V: {name} {coefficients[name]:.6g}")
     for code in CODES:
         print(f"f{code}_transistor_mhz = {f_transistor[code]:.6f}")
-        print(f"f{code}_model_mhz = {own['f'][code]:.6f}")
-    miss, nearest = search_miss(trim["f"], trim["search"]["code"])
-    found = trim["search"]["code"]
-    print(f"f0_model_trim_mhz = {trim['f'][0]:.6f}")
-    print(f"f127_model_trim_mhz = {trim['f'][127]:.6f}")
-    print(f"f_search_model_mhz = {trim['f'][found]:.6f}")
+        print(f"f{code}_model_mhz = {at_own['f'][code]:.6f}")
+        print(f"f{code}_model_drift_mhz = {drifted['f'][code]:.6f}")
+    miss, nearest = search_miss(at_trim["f"], at_trim["search"]["code"])
+    found = at_trim["search"]["code"]
+    print(f"f0_model_trim_mhz = {at_trim['f'][0]:.6f}")
+    print(f"f127_model_trim_mhz = {at_trim['f'][127]:.6f}")
+    print(f"f_search_model_mhz = {at_trim['f'][found]:.6f}")
     print(f"t_run_us = {t_run * 1e6:.4f}")
-    print(f"t_first_model_us = {own['first_us']:.4f}")
+    print(f"t_first_model_us = {at_own['first_us']:.4f}")
     print(f"nearest_code = {nearest}")
     print(f"search_code = {found}")
-    print(f"search_flags = {trim['search']['too_slow'] + trim['search']['too_fast']}")
-    print(f"err_pct = {error_pct(own['f'], f_transistor):.4f}")
+    print(f"search_flags = {at_trim['search']['too_slow'] + at_trim['search']['too_fast']}")
+    print(f"err_pct = {error_pct(at_own['f'], f_transistor):.4f}")
+    print(f"drift_err_pct = {error_pct(drifted['f'], f_transistor):.4f}")
     print(f"search_miss = {miss}")
 
 

@@ -3,10 +3,13 @@
 # ----------------------------------------------------------------------------
 """Block figures for the half-period model
 
-    T/2 = dV/S + 2*t_d + t_rec,   dV = I_thr*R_t,   C(k) = C0 + k*Cu + Cp
+    T/2 = dV/S + 2*t_d + t_rec,   dV = I_thr*R_t*(1 - l),   S = I/(C(k)*(1 - g))
+    C(k) = C0 + Cp + sum of the banks C_Bi whose bit i is set in k
 
 Each bench runs on the cells of $SIGNOFF_NETLIST at a given temperature and
-supply, in a folder of its own under the corner's folder.
+supply, in a folder of its own under the corner's folder.  Run at 27 C, 1.2 V
+and at the ends of the temperature and supply ranges, the figures give each
+term's temperature and supply coefficients (drift_coefficients).
 
 t_rec comes from the integrator wired as in pc_top, with the latch's run, sb
 and rb inputs driven by the bench instead of the comparator, so that the
@@ -21,6 +24,7 @@ the time the integrator loses at each reversal, referred to the reversal
 instant.  Run as a command bench, the file prints every figure at the
 corner's own temperature and supply.
 """
+import cmath
 import concurrent.futures
 import copy
 import math
@@ -40,9 +44,17 @@ CURRENT_RATIO_LIMIT = 0.5     # I_thr/I may differ from 1 by this much before th
 STRING_HZ = 10.0
 STRING_TOLERANCE = 0.001      # dV against I_thr*R_t
 CAP_HZ = 1e6
-CAP_CODES = (0, 1, 64, 127)
+BANKS = 7
+BANK_CODES = tuple(1 << bit for bit in range(BANKS))
+FULL_CODE = (1 << BANKS) - 1
+CAP_CODES = (0,) + BANK_CODES + (FULL_CODE,)
+SUM_TOLERANCE = 0.5           # C(127) against the bank sum, in shares of the smallest bank
+CP_LIMIT = 0.1                # C(0) against the fixed capacitor alone, before the array is called broken
+DRIVE_LIMIT = 0.1             # the bottom plates' AC may differ from the 1 V drive by this much
 LOSS_LIMIT = 0.1              # largest out-of-phase share of an AC probe reading
 LAG_CODES = (0, 64, 127)
+END_LAG_CODES = (0, 127)      # at the range ends; code 64 is interpolated
+MID_CODE = 64                 # the one slope of the decision delay at the range ends
 REVERSALS = 5                 # after the first half of H/2: four full halves
 MEASURED_HALVES = 2
 RAMP_SHARE = 0.6              # the settled slope is fitted over this last share of a ramp
@@ -56,6 +68,26 @@ LAG_STEP_NS = 0.1
 LAG_MAX_STEP_NS = 0.5
 LEVELS = ("tap_hi", "tap_lo", "vcmo", "vcmi")
 LATCH_DRIVES = {"run": "run_drive", "sb": "s_drive", "rb": "r_drive"}
+
+# drift about the trim point
+REFERENCE = (27.0, 1.2)
+TEMP_ENDS = (-40.0, 125.0)
+SUPPLY_ENDS = (1.08, 1.32)
+# model term, the figure it is fitted to, and whether its change is relative
+# to its value or added to it (the shares g and l)
+DRIFT_TERMS = (
+    ("R_T",         "R_T",         True),
+    ("C",           "C_127",       True),
+    ("I_RAMP",      "I_RAMP",      True),
+    ("I_THR",       "I_THR",       True),
+    ("T_D",         "T_D_MID",     True),
+    ("T_REC_0",     "T_REC_0",     True),
+    ("T_REC_127",   "T_REC_127",   True),
+    ("G_0",         "G_0",         False),
+    ("G_127",       "G_127",       False),
+    ("DV_LOSS_0",   "DV_LOSS_0",   False),
+    ("DV_LOSS_127", "DV_LOSS_127", False),
+)
 
 
 # ---------------------------------------------------------------- reading
@@ -104,15 +136,40 @@ def transcapacitance(frequency, current):
     return current.imag / (2 * math.pi * frequency)
 
 
-def array_terms(by_code, fixed):
-    """C0, Cu, Cp and the largest residual of the line through C(k)."""
-    if 0 not in by_code or len(by_code) < 3:
-        raise measure.MeasureError("C(k) needs code 0 and two more codes")
-    codes = sorted(by_code)
-    slope, _, residual = measure.line_fit(codes, [by_code[code] for code in codes])
-    if not slope > 0:
-        raise measure.MeasureError("C(k) does not rise with the code")
-    return {"c0": fixed, "cu": slope, "cp": by_code[0] - fixed, "residual": residual}
+def bottom_drive(drive):
+    """The AC on the shared bottom plates.  Through its 100 ohm the array's
+    50 pF pulls it about 2 deg behind the drive, which takes 0.1% off the
+    in-phase part; each current is referred to it, so that no reading
+    hangs on how many codes share the node."""
+    if abs(drive - 1) > DRIVE_LIMIT:
+        raise measure.MeasureError(f"bottom plates see {abs(drive):.4f} V at {math.degrees(cmath.phase(drive)):.2f} "
+                                   "deg for 1 V of drive")
+    return drive
+
+
+def bank_terms(by_code, fixed, tolerance=SUM_TOLERANCE):
+    """C0, Cp, the bank capacitances C_Bi = C(2^i) - C(0), and the share of
+    the smallest bank by which C(127) misses C(0) plus every bank."""
+    missing = [code for code in CAP_CODES if code not in by_code]
+    if missing:
+        raise measure.MeasureError("C(k) lacks code " + ", ".join(str(code) for code in missing))
+    values = [by_code[code] for code in CAP_CODES] + [fixed]
+    if any(not math.isfinite(value) for value in values):
+        raise measure.MeasureError("C(k) holds a value that is not finite")
+    # Cp is a few aF either side of zero: the switches at code 0 add about nothing
+    if not fixed > 0 or abs(by_code[0] / fixed - 1) > CP_LIMIT:
+        raise measure.MeasureError(f"fixed capacitor {fixed * 1e12:.4g} pF against C(0) "
+                                   f"{by_code[0] * 1e12:.4g} pF")
+    banks = [by_code[code] - by_code[0] for code in BANK_CODES]
+    for bit, bank in enumerate(banks):
+        if not bank > 0:
+            raise measure.MeasureError(f"bank {bit} adds {bank * 1e15:.3g} fF: the array does not "
+                                       "rise with its bit")
+    error = (by_code[FULL_CODE] - by_code[0] - sum(banks)) / min(banks)
+    if abs(error) > tolerance:
+        raise measure.MeasureError(f"C({FULL_CODE}) misses the bank sum by {error:.2f} of the "
+                                   "smallest bank")
+    return {"c0": fixed, "cp": by_code[0] - fixed, "banks": banks, "sum_error": error}
 
 
 def string_check(dv, current, resistance, tolerance=STRING_TOLERANCE):
@@ -284,16 +341,18 @@ def levels(corner, temp, vdd, folder):
 
 # ---------------------------------------------------------------- 1. currents
 def currents(corner, temp, vdd):
-    """{'i': I, 'i_thr': I_thr} in A, at the operating point."""
+    """The operating point of the bias deck at its vcmi, with I and I_thr
+    in A as 'i' and 'i_thr'; the string and the array take their levels
+    from it."""
     values = levels(corner, temp, vdd, corner.folder / f"currents_t{temp:g}_v{vdd:g}")
-    return {"i": values["i_ramp"], "i_thr": values["i_thr"]}
+    return dict(values, i=values["i_ramp"])
 
 
 # ---------------------------------------------------------------- 2. string
-def string(corner, temp, vdd):
-    """R_t between the taps (small-signal, with the string at its bias),
-    dV = tap_hi - tap_lo, I_thr, and the share by which dV misses I_thr*R_t."""
-    sum_level = levels(corner, temp, vdd, corner.folder / f"string_t{temp:g}_v{vdd:g}")["vcmi"]
+def string(corner, temp, vdd, sum_level):
+    """R_t between the taps (small-signal, with the string at its bias and
+    the summing nodes at sum_level), dV = tap_hi - tap_lo, I_thr, and the
+    share by which dV misses I_thr*R_t."""
     lines = bias_lines(corner, temp, vdd, f"pintail-clock threshold string at {where(temp, vdd)}",
                        sum_level)
     lines += ["* a test current into tap_hi, out of tap_lo",
@@ -345,21 +404,25 @@ def array_deck(corner, temp, vdd, size, levels):
     for name in names:
         lines += [f"let {name}_re = real(i(vtop{name.removeprefix('code')}))",
                   f"let {name}_im = imag(i(vtop{name.removeprefix('code')}))"]
-    lines += ["print " + " ".join(f"{name}_re {name}_im" for name in names), ".endc", ".end"]
+    lines += ["let bot_re = real(v(bot))", "let bot_im = imag(v(bot))",
+              "print " + " ".join(f"{name}_re {name}_im" for name in names) + " bot_re bot_im",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
-def array(corner, temp, vdd):
-    """C(k) at CAP_CODES, C0, Cu, Cp and the largest residual, in F."""
+def array(corner, temp, vdd, levels):
+    """C(k) at CAP_CODES, C0, Cp and the banks, in F, with the plates at the
+    vcmo and vcmi of levels."""
     size = fixed_cap_size(corner.netlist_path.read_text())
     folder = corner.folder / f"array_t{temp:g}_v{vdd:g}"
-    text, names = array_deck(corner, temp, vdd, size, levels(corner, temp, vdd, folder))
+    text, names = array_deck(corner, temp, vdd, size, levels)
     output = spice.run(text, folder)
-    figures = read_figures(output, [f"{name}_{part}" for name in names for part in ("re", "im")])
-    found = {name: transcapacitance(CAP_HZ, complex(figures[f"{name}_re"], figures[f"{name}_im"]))
+    figures = read_figures(output, [f"{name}_{part}" for name in names + ["bot"] for part in ("re", "im")])
+    drive = bottom_drive(complex(figures["bot_re"], figures["bot_im"]))
+    found = {name: transcapacitance(CAP_HZ, complex(figures[f"{name}_re"], figures[f"{name}_im"]) / drive)
              for name in names}
     by_code = {code: found[f"code{code}"] for code in CAP_CODES}
-    result = array_terms(by_code, found["fixed"])
+    result = bank_terms(by_code, found["fixed"])
     result["by_code"] = by_code
     return result
 
@@ -486,7 +549,11 @@ def reset_levels(output, vdd):
 
 def run_lag(corner, temp, vdd, code, half_period):
     """The reset operating point, then the released transient from it, run
-    again with the other integration method if ngspice gives up on a step."""
+    again with the other integration method if ngspice gives up on a step.
+
+    Each code starts from its own reset levels.  At ff, 125 C the summing
+    nodes sit 2.2 mV apart at codes 0 and 127, and the slope measured from
+    the other code's levels moves by 0.3%."""
     folder = corner.folder / f"lag_t{temp:g}_v{vdd:g}" / f"code{code}"
     output = spice.run(lag_deck(corner, temp, vdd, code, half_period), folder / "reset")
     held = reset_levels(output, vdd)
@@ -514,9 +581,13 @@ def integrator_lag(corner, temp, vdd, half_periods, workers=WORKERS):
 # ---------------------------------------------------------------- all figures
 def expected_half(dv, current, capacitance, t_d_by_slope):
     """dV/S + 2*t_d + LAG_GUESS at the slope S = I/C: the half period the lag
-    bench drives."""
+    bench drives.  t_d measured at one slope alone stands for every slope."""
     slope = current / capacitance
-    return dv / slope + 2 * delay_at(t_d_by_slope, slope) + LAG_GUESS
+    if len(t_d_by_slope) == 1:
+        t_d = next(iter(t_d_by_slope.values()))
+    else:
+        t_d = delay_at(t_d_by_slope, slope)
+    return dv / slope + 2 * t_d + LAG_GUESS
 
 
 def slope_error(current, capacitance, slope):
@@ -526,58 +597,139 @@ def slope_error(current, capacitance, slope):
     return 1 - current / (capacitance * slope)
 
 
-def extract(corner, temp, vdd, workers=WORKERS):
+def threshold_loss(step, current, resistance):
+    """l: the share by which the switched threshold step falls short of
+    I_thr*R_t."""
+    if not step > 0 or not current > 0 or not resistance > 0:
+        raise measure.MeasureError("threshold step, current and resistance must be positive")
+    return 1 - step / (current * resistance)
+
+
+def extract(corner, temp, vdd, workers=WORKERS, full=True):
     """Every figure at one temperature and supply, in SI units, by name.
     The decision delay runs at the slopes I/C(0) and I/C(127), the lag bench
-    at the half period that the other figures give.  At most `workers`
-    ngspice runs go at once."""
+    at codes 0, 64 and 127, each at the half period that the other figures
+    give.  Short of full, as at the range ends, the decision delay runs at
+    I/C(64) alone and the lag bench at codes 0 and 127: enough for the drift
+    coefficients.  At most `workers` ngspice runs go at once."""
+    bias = currents(corner, temp, vdd)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        bias_job = pool.submit(currents, corner, temp, vdd)
-        threshold_job = pool.submit(string, corner, temp, vdd)
-        cap_job = pool.submit(array, corner, temp, vdd)
-        bias, threshold, cap = bias_job.result(), threshold_job.result(), cap_job.result()
+        threshold_job = pool.submit(string, corner, temp, vdd, bias["vcmi"])
+        cap_job = pool.submit(array, corner, temp, vdd, bias)
+        threshold, cap = threshold_job.result(), cap_job.result()
 
-    slopes = tuple(bias["i"] / cap["by_code"][code] for code in (127, 0))
+    delay_codes = (FULL_CODE, 0) if full else (MID_CODE,)
+    lag_codes = LAG_CODES if full else END_LAG_CODES
+    slopes = tuple(bias["i"] / cap["by_code"][code] for code in delay_codes)
     t_d, extra = decision_delay(corner, temp, vdd, slopes)
     halves = {code: expected_half(threshold["dv"], bias["i"], cap["by_code"][code], t_d)
-              for code in LAG_CODES}
+              for code in lag_codes}
     lag = integrator_lag(corner, temp, vdd, halves, workers)
 
-    (slow, t_d_slow), (fast, t_d_fast) = sorted(t_d.items())
     figures = {"I_RAMP": bias["i"], "I_THR": bias["i_thr"],
                "R_T": threshold["r_t"], "DV": threshold["dv"], "DV_ERROR": threshold["error"],
-               "C0": cap["c0"], "CU": cap["cu"], "CP": cap["cp"], "C_RESIDUAL": cap["residual"],
-               "S_SLOW": slow, "T_D_SLOW": t_d_slow, "S_FAST": fast, "T_D_FAST": t_d_fast,
+               "C0": cap["c0"], "CP": cap["cp"], "C_SUM_ERROR": cap["sum_error"],
                "EXTRA_DECISIONS": extra}
+    middle = bias["i"] / cap["by_code"][MID_CODE]
+    if full:
+        (slow, t_d_slow), (fast, t_d_fast) = sorted(t_d.items())
+        figures.update({"S_SLOW": slow, "T_D_SLOW": t_d_slow, "S_FAST": fast, "T_D_FAST": t_d_fast,
+                        "T_D_MID": delay_at(t_d, middle)})
+    else:
+        figures["T_D_MID"] = next(iter(t_d.values()))
+    for bit, value in enumerate(cap["banks"]):
+        figures[f"C_B{bit}"] = value
     for code, value in cap["by_code"].items():
         figures[f"C_{code}"] = value
     for code, (t_rec, slope, step, switched) in lag.items():
         figures.update({f"T_REC_{code}": t_rec, f"S_{code}": slope, f"STEP_{code}": step,
                         f"DV_SWITCHED_{code}": switched, f"H_{code}": halves[code],
-                        f"G_{code}": slope_error(bias["i"], cap["by_code"][code], slope)})
+                        f"G_{code}": slope_error(bias["i"], cap["by_code"][code], slope),
+                        f"DV_LOSS_{code}": threshold_loss(switched, bias["i_thr"], threshold["r_t"])})
     return figures
+
+
+# ---------------------------------------------------------------- drift coefficients
+def range_points(reference=REFERENCE):
+    """The reference, then the ends of the temperature and supply ranges."""
+    temp, vdd = reference
+    return [reference] + [(end, vdd) for end in TEMP_ENDS] + [(temp, end) for end in SUPPLY_ENDS]
+
+
+def quadratic(points):
+    """(first, second) of r = first*x + second*x^2 through two points
+    (x, r), x measured from the reference, where r is 0."""
+    if len(points) != 2:
+        raise measure.MeasureError(f"{len(points)} points for a quadratic through the reference, need two")
+    (x1, r1), (x2, r2) = points
+    if not all(math.isfinite(value) for value in (x1, r1, x2, r2)):
+        raise measure.MeasureError("nan or infinity in a drift fit")
+    if x1 == 0 or x2 == 0 or x1 == x2:
+        raise measure.MeasureError("a drift fit needs two points apart from the reference and from each other")
+    determinant = x1 * x2 * (x2 - x1)
+    return (r1 * x2 * x2 - r2 * x1 * x1) / determinant, (r2 * x1 - r1 * x2) / determinant
+
+
+def change(value, reference, relative):
+    """A figure's change from its reference: a share of it, or added."""
+    if not math.isfinite(value) or not math.isfinite(reference):
+        raise measure.MeasureError("a drift figure is not finite")
+    if not relative:
+        return value - reference
+    if reference == 0:
+        raise measure.MeasureError("a relative drift needs a reference other than zero")
+    return value / reference - 1
+
+
+def drift_coefficients(by_point, reference=REFERENCE, terms=DRIFT_TERMS):
+    """{TERM_TC1, TERM_TC2, TERM_VC1, TERM_VC2} for every model term, from the
+    figures {(temp, vdd): {figure: value}} at the reference and at the ends
+    of both ranges.
+
+    Both ranges keep a second-order term.  In temperature the curvature of
+    R_t, g and t_rec moves f by 0.3 to 0.6% at 125 C, more than the 0.3%
+    that the drifted model may miss by.  In supply it stays under 0.05% of f
+    at every corner, but it costs no run and keeps both supply ends exact."""
+    missing = [point for point in range_points(reference) if point not in by_point]
+    if missing:
+        raise measure.MeasureError("drift figures lack " + ", ".join(where(*point) for point in missing))
+    temp, vdd = reference
+    found = {}
+    for term, figure, relative in terms:
+        values = {}
+        for point in range_points(reference):
+            if figure not in by_point[point]:
+                raise measure.MeasureError(f"{where(*point)}: no figure {figure}")
+            values[point] = by_point[point][figure]
+        base = values[reference]
+        by_temp = [(end - temp, change(values[(end, vdd)], base, relative)) for end in TEMP_ENDS]
+        by_supply = [(end - vdd, change(values[(temp, end)], base, relative)) for end in SUPPLY_ENDS]
+        found[f"{term}_TC1"], found[f"{term}_TC2"] = quadratic(by_temp)
+        found[f"{term}_VC1"], found[f"{term}_VC2"] = quadratic(by_supply)
+    return found
 
 
 # ---------------------------------------------------------------- command bench
 # printed name, figure, scale, format
 PRINTED = (
-    ("I_ua",          "I_RAMP",     1e6,  ".5f"),
-    ("I_thr_ua",      "I_THR",      1e6,  ".5f"),
-    ("R_t_kohm",      "R_T",        1e-3, ".5f"),
-    ("dV_mv",         "DV",         1e3,  ".5f"),
-    ("dV_error_pct",  "DV_ERROR",   1e2,  ".5f"),
-    ("C0_pf",         "C0",         1e12, ".5f"),
-    ("Cu_ff",         "CU",         1e15, ".5f"),
-    ("Cp_pf",         "CP",         1e12, ".6g"),
-    ("C_residual_ff", "C_RESIDUAL", 1e15, ".6g"),
-    ("t_d_slow_ns",   "T_D_SLOW",   1e9,  ".5f"),
-    ("t_d_fast_ns",   "T_D_FAST",   1e9,  ".5f"),
-)
+    ("I_ua",          "I_RAMP",      1e6,  ".5f"),
+    ("I_thr_ua",      "I_THR",       1e6,  ".5f"),
+    ("R_t_kohm",      "R_T",         1e-3, ".5f"),
+    ("dV_mv",         "DV",          1e3,  ".5f"),
+    ("dV_error_pct",  "DV_ERROR",    1e2,  ".5f"),
+    ("C0_pf",         "C0",          1e12, ".5f"),
+    ("Cp_pf",         "CP",          1e12, ".6g"),
+    ("C_sum_error",   "C_SUM_ERROR", 1,    ".4f"),
+    ("t_d_slow_ns",   "T_D_SLOW",    1e9,  ".5f"),
+    ("t_d_fast_ns",   "T_D_FAST",    1e9,  ".5f"),
+    ("t_d_mid_ns",    "T_D_MID",     1e9,  ".5f"),
+) + tuple((f"C_B{bit}_ff", f"C_B{bit}", 1e15, ".4f") for bit in range(BANKS))
 PRINTED_BY_CODE = (
-    ("t_rec_code{}_ns",       "T_REC_{}",       1e9,  ".5f"),
-    ("slope_code{}_mv_ns",    "S_{}",           1e-6, ".5f"),
-    ("dV_switched_code{}_mv", "DV_SWITCHED_{}", 1e3,  ".5f"),
-    ("half_code{}_ns",        "H_{}",           1e9,  ".4f"),
+    ("t_rec_code{}_ns",        "T_REC_{}",       1e9,  ".5f"),
+    ("slope_code{}_mv_ns",     "S_{}",           1e-6, ".5f"),
+    ("dV_switched_code{}_mv",  "DV_SWITCHED_{}", 1e3,  ".5f"),
+    ("dV_loss_code{}_pct",     "DV_LOSS_{}",     1e2,  ".4f"),
+    ("half_code{}_ns",         "H_{}",           1e9,  ".4f"),
     ("slope_error_code{}_pct", "G_{}",           1e2,  ".4f"),
 )
 

@@ -75,15 +75,18 @@ def code_sources(code):
 
 
 def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=None,
-         outputs=OUTPUTS, initial=None, edges=None, max_step_ns=None):
+         outputs=OUTPUTS, initial=None, edges=None, max_step_ns=None, step=None):
     """The oscillator deck, outputs written to clk.txt.  By default every node
     starts at 0 V (uic), the supply ramps up in POWER_UP with en low, en rises
     at EN_RISE, and the run stops at the EDGES-th clk rising edge (or the
     edges-th, at a largest step of max_step_ns); with stop_us it runs to that
     time instead.  supply and enable take PWL pairs (time s, volts).  initial
     maps nets to volts held while an operating point is found (.ic), in place
-    of the start from 0 V."""
+    of the start from 0 V.  step, a CodeStep, changes the code while running
+    and sets when the run stops."""
     vdd = corner.vdd if vdd is None else vdd
+    if step is not None and (stop_us is not None or initial):
+        raise measure.MeasureError("a code step runs from power-up and stops on its own")
     counted = stop_us is None
     if counted:
         stop_us = GUARD_US
@@ -102,11 +105,13 @@ def deck(corner, code, temp=None, vdd=None, stop_us=None, supply=None, enable=No
              "vrefs vrx 0 0.3",
              "rref vrx vref 10k",
              "xcref vref 0 cap_cmim w=25.8u l=25.8u"]
-    lines += code_sources(code)
+    lines += code_sources(code) if step is None else step.sources(code, vdd)
     vectors = " ".join(name if name.startswith("i(") else f"v({name})" for name in outputs)
     lines += [f"xload clk 0 cap_cmim w={CLOCK_LOAD_UM}u l={CLOCK_LOAD_UM}u",
               "xtop vdd 0 en vref t0 t1 t2 t3 t4 t5 t6 clk pc_top"]
-    if counted:
+    if step is not None:
+        lines += step.counter()
+    elif counted:
         lines += edge_counter(edges)
     if initial:
         lines.append(".ic " + " ".join(f"v({net})={volts:.4g}" for net, volts in initial.items()))
@@ -163,15 +168,96 @@ def edge_counter(edges=None):
     return lines
 
 
+class CodeStep:
+    """Code changes while running.  At the `edge`-th clk rising edge and
+    delays[0] on, the code pins move to codes[0] (1 ns edges, through the
+    1 kohm of every code pin); each later change waits `span`, then the
+    next clk rising edge and its own delay.  The run stops `span` after the
+    last change.  Marker k (vt_step1, vt_step2, ...) rises at change k."""
+
+    def __init__(self, codes, delays, span, edge=EDGES, rise=1e-9):
+        codes, delays = list(codes), list(delays)
+        if not codes or len(codes) != len(delays):
+            raise measure.MeasureError("a code step needs one delay for each new code")
+        if any(not 0 <= code <= 127 for code in codes):
+            raise measure.MeasureError("a step code is out of range")
+        if min(delays) <= 0 or span <= 0 or rise <= 0:
+            raise measure.MeasureError("delays, span and edge time must be positive")
+        self.codes, self.delays, self.span, self.edge, self.rise = codes, delays, span, edge, rise
+
+    def markers(self):
+        return [f"vt_step{index + 1}" for index in range(len(self.codes))]
+
+    def sources(self, old, vdd):
+        """Code pin drivers: a bit that changes follows the segments of the
+        sequence in which it is set."""
+        if not 0 <= old <= 127:
+            raise measure.MeasureError(f"code {old} out of range")
+        levels = [old] + self.codes
+        last = len(self.codes)
+        lines = [f".model step_dac dac_bridge(out_low=0 out_high={vdd:g} "
+                 f"t_rise={self.rise:g} t_fall={self.rise:g})",
+                 ".model step_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+                 ".model step_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
+                 ".model step_buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)",
+                 ".model step_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)"]
+        # segment k holds levels[k]: before change 1, between changes, after the last
+        lines.append("astep_nogo1 step_go1 step_seg0 step_not")
+        for index in range(1, last):
+            lines += [f"astep_nogo{index + 1} step_go{index + 1} step_nogo{index + 1} step_not",
+                      f"astep_seg{index} [step_go{index} step_nogo{index + 1}] step_seg{index} step_and"]
+        lines.append(f"astep_seg{last} step_go{last} step_seg{last} step_buffer")
+        for bit in range(7):
+            values = [level >> bit & 1 for level in levels]
+            if len(set(values)) == 1:
+                lines.append(f"vt{bit} tx{bit} 0 " + ("{vdd}" if values[0] else "0"))
+            else:
+                high = [f"step_seg{index}" for index, value in enumerate(values) if value]
+                if len(high) == 1:
+                    lines.append(f"abit{bit} {high[0]} step_bit{bit} step_buffer")
+                else:
+                    lines.append(f"abit{bit} [{' '.join(high)}] step_bit{bit} step_or")
+                lines.append(f"adrive{bit} [step_bit{bit}] [tx{bit}] step_dac")
+            lines.append(f"rt{bit} tx{bit} t{bit} 1k")
+        return lines
+
+    def counter(self):
+        """The change signals step_go1, step_go2, ... and the stop signal
+        edges_done, each held once set."""
+        lines = edge_counter(self.edge)
+        done = lines.pop(-2)
+        if not done.startswith("adone "):
+            raise measure.MeasureError("edge counter has no done bridge")
+        stages = self.edge.bit_length()
+        lines += [".model step_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
+                  "rise_delay=1e-12 fall_delay=1e-12)",
+                  f".model step_span d_buffer(rise_delay={self.span:g} fall_delay=1e-12)",
+                  f"aarm1 count_one count_q{stages - 1} count_zero count_zero step_armed1 step_armedb1 step_dff"]
+        for index, delay in enumerate(self.delays, start=1):
+            if index > 1:
+                lines += [f"await{index} step_go{index - 1} step_waited{index} step_span",
+                          f"aarm{index} step_waited{index} clk_d count_zero count_zero "
+                          f"step_armed{index} step_armedb{index} step_dff"]
+            lines += [f"ago{index} step_armed{index} step_go{index} step_delay{index}",
+                      f".model step_delay{index} d_buffer(rise_delay={delay:g} fall_delay=1e-12)",
+                      f"amark{index} [step_go{index}] [vt_step{index}] done_bridge"]
+        last = len(self.delays)
+        lines += [f"astop step_go{last} step_stop step_span",
+                  "adone [step_stop] [edges_done] done_bridge"]
+        return lines
+
+
 def pwl(pairs):
     return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs) + ")"
 
 
-def run_point(corner, code, temp=None, vdd=None, label=None, **options):
-    """One transient; returns its waveforms (time, clk, outp, q, vth, run, vdd)."""
+def run_point(corner, code, temp=None, vdd=None, label=None, timeout=spice.TIMEOUT, **options):
+    """One transient; returns its waveforms (time, clk, outp, q, vth, run, vdd).
+    timeout None leaves the run to its own stop time alone."""
     label = label or f"code{code}"
     text = deck(corner, code, temp, vdd, **options)
-    waves, _ = run_deck(text, corner.folder / label, label, len(options.get("outputs", OUTPUTS)))
+    waves, _ = run_deck(text, corner.folder / label, label, len(options.get("outputs", OUTPUTS)),
+                        timeout=timeout)
     return waves
 
 
@@ -185,7 +271,7 @@ def retries(text):
             (smaller_step(text), f"{method} {step}"), (smaller_step(swapped), f"{other} {step}")]
 
 
-def run_deck(text, folder, label, columns, first=0):
+def run_deck(text, folder, label, columns, first=0, timeout=spice.TIMEOUT):
     """Runs an oscillator deck writing clk.txt; returns its waveforms and the
     number of the retry that ran.
 
@@ -199,7 +285,7 @@ def run_deck(text, folder, label, columns, first=0):
         if attempt > first:
             print(f"# {label}: timestep too small, run again with {name}")
         try:
-            spice.run(deck_text, folder)
+            spice.run(deck_text, folder, timeout=timeout)
             break
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(tries) - 1:

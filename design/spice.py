@@ -60,8 +60,12 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, timeout=600):
-    """Write deck into folder, run ngspice in batch mode, return its output."""
+TIMEOUT = 600   # s, one ngspice run
+
+
+def run(deck, folder, timeout=TIMEOUT):
+    """Write deck into folder, run ngspice in batch mode, return its output.
+    timeout None waits for ngspice however long it takes."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())

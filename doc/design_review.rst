@@ -8,13 +8,17 @@ Design review
 
 The plan and each later change of the architecture were read against the specification by
 reviewers who had no part in them. They worked cases by reading and arithmetic, and in the later
-rounds by operating-point, ac and transient runs. Seven rounds are recorded here: the plan (R1 to
+rounds by operating-point, ac and transient runs. The rounds recorded here are the plan (R1 to
 R10), a second reading of the plan (case S1), the half-period revision (R11 to R15), the circuit
 change that followed it (R16 to R19), two readings of the OTA bias change for headroom at the
-slow corner, one of its first form (T1 to T8) and one of the form built (U1 to U7), and a reading
+slow corner, one of its first form (T1 to T8) and one of the form built (U1 to U7), a reading
 of the model, the trim search and its flow (V1 to V11), with sequence benches of the search on
-the model in Icarus, and two readings of the shorter decision path, one of its first form (W1 to
-W3) and one of the form built (X1 onward), with transients on mismatch dies. The findings
+the model in Icarus, two readings of the shorter decision path, one of its first form (W1 to
+W3) and one of the form built (X1 to X3), with transients on mismatch dies, and four readings of
+attempts at code changes while running, none of which was built: a trim register loading at clk
+falling (Y1 to Y10), bottom plates parked at vcmo (Z1 to Z7), dummy switches on the summing node
+(AA1 to AA6) and a register that sets at one clk edge and clears at the other (AB rows), each with
+runs of bench trim_change. The findings
 of the first and third rounds are stated in full in the project's design review of the plan;
 this table keeps each failing case short.
 
@@ -447,3 +451,185 @@ result.
      - Both back to 2.
      - Reading benches/delay.py and benches/drift.py.
      - Corrected.
+   * - Y1
+     - The trim register's first netlist did not load: one PMOS of the bit cell carried five
+       nodes.
+     - Low
+     - The extra node removed.
+     - The review's run of bench trim_change's decks (dev).
+     - Loads and runs.
+   * - Y2
+     - With the register alone, every code change that clears a bank gave a 3 to 4 ns clk phase
+       and two extra decisions (tt 63 to 64: 3.00 and 6.90 ns; tt 127 to 0: 3.00 and 27.66 ns;
+       slow and fast 63 to 64 alike). The clearing banks' PMOS series switches, up to 256 um wide
+       on the summing node, threw their channel and overlap charge onto sp and sn, which rose
+       0.4 to 0.7 V; outp stayed above tap_hi for about 6 ns while the latch's guard held for
+       about 3 ns.
+     - High
+     - Attempt not built; three later attempts (rows Z, AA, AB) did not remove the kick either,
+       and trim_change_phase stays pending (doc/design-notes.md, section 20).
+     - Mid-ramp code steps in the review's decks and bench trim_change (dev), tt, slow, fast.
+     - Register alone: 2.3 to 3.2% of the faster half period.
+   * - Y3
+     - Settling to 0.1% took 2.2 to 2.3 us with the register and 2.28 us without it (tt 0 to
+       127): a bank that joins with no charge takes Cb*(v_sum - v_out) from the summing node,
+       whose common-mode share, 2*Cb*(vcmi - vcmo), only the slow summing-node servo gives back;
+       the sink current it moves meanwhile changes the ramp. A trial with half-size dummy
+       switches on the summing node removed the runts but settled in 2.6 us (tt, 0 to 127).
+     - High
+     - None built; trim_change_settle stays pending, with a servo that returns common-mode charge
+       without moving the ramp named as the way on.
+     - Bench trim_change (dev) on the circuit as built, with the register, and with the dummies.
+     - doc/design-notes.md, section 20, gives each attempt's figures.
+   * - Y4
+     - The code problem is present without the register at this commit: tt, 0 to 127 mid-ramp
+       gives a 50.80 ns phase, 53.6% of the faster half period.
+     - High
+     - None built (as Y2).
+     - Bench trim_change (dev) on the circuit as built.
+     - Recorded; trim_change_phase pending.
+   * - Y5
+     - The bench's first count of extra decisions compared q edges with clk edges; clk is q
+       buffered, so a runt shows on both and was counted as none.
+     - Medium
+     - A q phase shorter than 40% of the faster half period counts as a runt; the figure is the
+       runts summed.
+     - tests/test_trim_change.py (a train with a 3 ns and a 7 ns phase).
+     - Passes.
+   * - Y6
+     - Setup and hold of the register: the new code is taken up to 180 ps after the pins' edge
+       at the source clk edge and the old one kept from 200 ps; a mixed capture sets the new set
+       bits with the old clear ones, the slower code, so it cannot make a short phase. The 5 ns
+       window asked of the writer has a wide margin.
+     - Holds
+     - None; the register was not built.
+     - The review's aperture decks, pc_treg alone, tt.
+     - Holds at tt; slow and fast not run.
+   * - Y7
+     - Start-up with a code set while en is low: the register is transparent while runr is low,
+       and the first edge and the half period match the circuit without it to 0.2 ns.
+     - Holds
+     - None.
+     - The review's decks, tt, codes 63, 64 and 127.
+     - Holds.
+   * - Y8
+     - The register adds 0.43 uA at code 64, tt, and leaves f unchanged to 0.1 kHz.
+     - Holds
+     - None.
+     - The review's bench supply run (dev).
+     - 250.13 uA against 249.70 uA.
+   * - Y9
+     - The trim search reads the code half a period after it writes it and starts to count two
+       clk rising edges later at the earliest, so its first window is whole.
+     - Holds
+     - None.
+     - Reading rtl/pc_search.sv.
+     - Not simulated.
+   * - Y10
+     - en pulses: ena = en or qb keeps a high phase to its own decision; runr falls with run and
+       the register turns transparent only once clk has stopped.
+     - Holds
+     - None.
+     - Reading ip/pc_latch.spice and ip/pc_treg.spice.
+     - Not simulated.
+   * - Z1
+     - Second form (banks' bottom plates switched between the output and vcmo, not built): 127 to
+       0 at slow gave a 3.71 ns clk phase and two extra decisions. The plate between the join and
+       park gates is not low-impedance (park gate 105 kohm at slow), so the join gate's charge
+       still reached the summing node through the bank; sp rose to 1.08 V.
+     - High
+     - Form not built.
+     - The review's bench trim_change and a probe deck at slow (dev).
+     - 3.1% of the faster half period.
+   * - Z2
+     - Second form: 63 to 64 at slow settled in 2.11 us.
+     - High
+     - Form not built.
+     - Bench trim_change at slow (dev).
+     - 2.11 us against 2 us.
+   * - Z3
+     - Second form: the joining gates' channel and junction capacitance moves with the OTA output,
+       about 47 fF a unit against 31 fF of MIM, so each joined unit costs 1.6 to 2.8 times its
+       capacitance in period: trim steps 0-1 of 1.07% and 63-64 of 1.84% at tt against 0.8%;
+       f(127) fell 21% at tt.
+     - High
+     - Form not built: the series switches stay on the summing node.
+     - Bench steps at tt (dev, codes 0, 1, 63, 64).
+     - As stated.
+   * - Z4
+     - Second form: the OTA carries the switches' load current; at slow t_rec rose from 5.31 to
+       10.20 ns, drift from 1.00 to 1.40%, reversal step from 1.91 to 3.19 mV.
+     - High
+     - Form not built.
+     - Bench drift at slow (dev).
+     - As stated.
+   * - Z5
+     - Second form: the parked banks tie vcmo, the CMFB reference, to the summing nodes: pm_cmfb
+       28.3 deg at tt, code 0, against 45 deg.
+     - High
+     - Form not built.
+     - Bench stab at tt (dev).
+     - As stated.
+   * - Z6
+     - A register loading all bits at one clk edge can take a mixed code when the pins change
+       within about 0.1 ns of that edge (63 to 64 gave 127 for one period at slow).
+     - Medium
+     - No register is built; the model and the datasheet say that the code acts when it is
+       written.
+     - The review's window decks at slow (dev).
+     - As stated.
+   * - Z7
+     - Bench stab rejected a top level in which a block reads clk, which it does not hold.
+     - Low
+     - No block reads clk in the circuit built; stab still fails on any latch output it does
+       not hold, so a later reader must get a level there.
+     - Reading benches/stab.py.
+     - Unchanged.
+   * - AA1
+     - Third attempt (register and half-size dummy switches): clearing banks still gave a runt at
+       every corner: 127 to 0 gave 2.99 ns at tt, 3.70 ns at slow and 3.12 ns at fast, each
+       followed by a phase of about 30 ns. The summing-node common mode rose from 0.65 to 1.07 V
+       within 1 ns of the load; the dummy's gate lagged its switch's by one inverter. With the
+       top held on 100 Mohm alone, the dummies cancelled the charge to 0.5 mV (tt).
+     - High
+     - Attempt not built.
+     - Bench trim_change at slow and the review's decks at tt and fast (dev).
+     - As stated.
+   * - AA2
+     - Third attempt: 63 to 64 at slow settled in 2.20 us; the per-period error ran +10.4, -13.8,
+       -4.3, -0.9 and +0.24%.
+     - High
+     - Attempt not built.
+     - Bench trim_change at slow (dev).
+     - As stated.
+   * - AA3
+     - Third attempt: 63 to 64 and 64 to 63 at slow met 80% by less than 2 points (81.7%,
+       80.7%); a bank that joins at a decision, where outp is at its extreme, moves the most
+       differential charge.
+     - Medium
+     - Attempt not built.
+     - Bench trim_change and the review's 64 to 63 deck at slow (dev).
+     - As stated.
+   * - AA4
+     - With a register between the pins and the arrays, bench stab would hold runr high and clk
+       low, so the register keeps whatever the operating point gives: both of stab's codes
+       became 127.
+     - Medium
+     - No register is built; stab drives the arrays' code pins directly.
+     - The review's operating-point deck at slow.
+     - Unchanged.
+   * - AA5
+     - Third attempt: the dummies of clear bits sit on the summing node as MOS capacitors, 1.7 pF
+       a node at code 0: t_rec at slow rose from 5.31 to 8.36 ns and drift from 1.00 to 1.18%;
+       f0 at slow fell 2.45%.
+     - Medium
+     - Attempt not built.
+     - Benches drift and bracket at slow (dev).
+     - As stated.
+   * - AA6
+     - Stepping the code 1.7 ns after clk rising with no register gave no runt: shortest phases
+       81.1% at tt and 69.7% at slow.
+     - Holds
+     - Recorded as a way on (doc/design-notes.md, section 20).
+     - The review's decks at tt and slow.
+     - As stated.

@@ -31,6 +31,19 @@ class RecordError(ValueError):
     pass
 
 
+def add_figure(figures, log, name, text):
+    """Store one 'name = number' figure of a log; a repeat, a word or an
+    infinity fails."""
+    if name in figures:
+        raise RecordError(f"{log}: {name} printed twice")
+    try:
+        figures[name] = float(text)
+    except ValueError as failure:
+        raise RecordError(f"{log}: {name} = {text} is no number") from failure
+    if not math.isfinite(figures[name]):
+        raise RecordError(f"{log}: {name} = {text} is not finite")
+
+
 def read_die(log):
     """Figures of one die's command.log, or its error: (figures, error).
     A figure that is no finite number, or one printed twice, fails."""
@@ -51,14 +64,7 @@ def read_die(log):
             name, text = figure.groups()
             if name not in FIGURES:
                 continue
-            if name in figures:
-                raise RecordError(f"{log}: {name} printed twice")
-            try:
-                figures[name] = float(text)
-            except ValueError as failure:
-                raise RecordError(f"{log}: {name} = {text} is no number") from failure
-            if not math.isfinite(figures[name]):
-                raise RecordError(f"{log}: {name} = {text} is not finite")
+            add_figure(figures, log, name, text)
         else:
             others.append(line)
     if seed is not None and figures.setdefault("seed", seed) != seed:

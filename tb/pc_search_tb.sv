@@ -74,7 +74,9 @@ module pc_search_tb;
   always #(FLUSH_NS) -> flush;
 
   // ---------------------------------------------------------------- die table
-  real die_c0 [CASES], die_i_ramp [CASES], die_r_t [CASES], die_cu [CASES];
+  real die_c0 [CASES], die_i_ramp [CASES], die_r_t [CASES];
+  real die_c_b0 [CASES], die_c_b1 [CASES], die_c_b2 [CASES], die_c_b3 [CASES];
+  real die_c_b4 [CASES], die_c_b5 [CASES], die_c_b6 [CASES];
   real die_t_d_slow [CASES], die_t_d_fast [CASES];
   real die_t_rec_0 [CASES], die_t_rec_64 [CASES], die_t_rec_127 [CASES];
 
@@ -83,10 +85,11 @@ module pc_search_tb;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
     for (int i = 0; i < CASES; i++) begin
-      read = $fscanf(file, "%f %f %f %f %f %f %f %f %f\n", die_c0[i], die_i_ramp[i], die_r_t[i],
-                     die_cu[i], die_t_d_slow[i], die_t_d_fast[i], die_t_rec_0[i], die_t_rec_64[i],
-                     die_t_rec_127[i]);
-      if (read != 9) $fatal(1, "%s: die %0d has %0d of 9 fields", path, i, read);
+      read = $fscanf(file, "%f %f %f %f %f %f %f %f %f %f %f %f %f %f %f\n", die_c0[i],
+                     die_i_ramp[i], die_r_t[i], die_c_b0[i], die_c_b1[i], die_c_b2[i], die_c_b3[i],
+                     die_c_b4[i], die_c_b5[i], die_c_b6[i], die_t_d_slow[i], die_t_d_fast[i],
+                     die_t_rec_0[i], die_t_rec_64[i], die_t_rec_127[i]);
+      if (read != 15) $fatal(1, "%s: die %0d has %0d of 15 fields", path, i, read);
     end
     $fclose(file);
   endtask
@@ -152,7 +155,13 @@ module pc_search_tb;
       model.c0        = die_c0[index];
       model.i_ramp    = die_i_ramp[index];
       model.r_t       = die_r_t[index];
-      model.cu        = die_cu[index];
+      model.c_bank[0] = die_c_b0[index];
+      model.c_bank[1] = die_c_b1[index];
+      model.c_bank[2] = die_c_b2[index];
+      model.c_bank[3] = die_c_b3[index];
+      model.c_bank[4] = die_c_b4[index];
+      model.c_bank[5] = die_c_b5[index];
+      model.c_bank[6] = die_c_b6[index];
       model.t_d_slow  = die_t_d_slow[index];
       model.t_d_fast  = die_t_d_fast[index];
       model.t_rec_0   = die_t_rec_0[index];

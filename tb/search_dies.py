@@ -15,16 +15,18 @@ import search_tb  # noqa: E402
 
 MODEL = ROOT / "model" / "pc_model.sv"
 
+BANKS = tuple(f"C_B{bit}" for bit in range(7))
+
 # relative sigma of each drawn factor, and the parameters each factor scales
 SPREADS = (
     (0.02, ("C0",)),
     (0.02, ("I_RAMP",)),
     (0.02, ("R_T",)),
-    (0.03, ("CU",)),
+    (0.03, BANKS),
     (0.10, ("T_D_SLOW", "T_D_FAST")),
     (0.10, ("T_REC_0", "T_REC_64", "T_REC_127")),
 )
-FIELDS = ("C0", "I_RAMP", "R_T", "CU", "T_D_SLOW", "T_D_FAST", "T_REC_0", "T_REC_64", "T_REC_127")
+FIELDS = ("C0", "I_RAMP", "R_T") + BANKS + ("T_D_SLOW", "T_D_FAST", "T_REC_0", "T_REC_64", "T_REC_127")
 
 DIE_LINE = re.compile(r"die (\d+) code (\d+) best (\d+) count (\d+) too_slow ([01]) too_fast ([01]) "
                       r"err_pct (-?[\d.]+) excess (-?[\d.]+) (ok|missed)")

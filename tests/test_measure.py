@@ -813,3 +813,74 @@ def test_edges_between_counts_either_sense():
     times, node = inner_node(3.0e-9, 6.0e-9)
     assert [sense for _, sense in measure.edges_between(times, node, 0.6, 0.0, 20e-9)] == ["rise", "fall"]
     assert measure.edges_between(times, node, 0.6, 4e-9, 5e-9) == []
+
+
+# ---------------------------------------------------------------- events while running
+def edge_train(edges, high=1.2, rise=0.5e-9, start_high=False):
+    """A clock with linear edges of `rise` seconds centred on the given times."""
+    times, values = [0.0], [high if start_high else 0.0]
+    level = start_high
+    for edge in edges:
+        times += [edge - rise / 2, edge + rise / 2]
+        values += [high if level else 0.0, 0.0 if level else high]
+        level = not level
+    times.append(edges[-1] + 10e-9)
+    values.append(values[-1])
+    return times, values
+
+
+def halves_to_edges(halves, first=20e-9):
+    edges = [first]
+    for half in halves:
+        edges.append(edges[-1] + half)
+    return edges
+
+
+def test_phases_after_start_with_the_phase_in_progress():
+    edges = halves_to_edges([100e-9, 100e-9, 60e-9, 150e-9, 150e-9])
+    times, clk = edge_train(edges)
+    phases = measure.phases_after(times, clk, 0.6, edges[2] + 30e-9)
+    lengths = [end - begin for begin, end in phases]
+    assert lengths == pytest.approx([60e-9, 150e-9, 150e-9], abs=1e-12)
+    assert phases[0][0] == pytest.approx(edges[2], abs=1e-12)
+
+
+def test_phases_after_needs_an_edge_on_each_side():
+    times, clk = edge_train(halves_to_edges([100e-9, 100e-9]))
+    with pytest.raises(measure.MeasureError):
+        measure.phases_after(times, clk, 0.6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phases_after(times, clk, 0.6, 1e-6)
+
+
+def test_mean_half_before_reads_only_whole_phases_before_the_event():
+    edges = halves_to_edges([120e-9, 130e-9, 80e-9])
+    times, clk = edge_train(edges)
+    assert measure.mean_half_before(times, clk, 0.6, edges[2] + 1e-9, 2) == pytest.approx(125e-9, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_half_before(times, clk, 0.6, edges[2] + 1e-9, 3)
+
+
+def test_settle_time_is_the_end_of_the_last_period_out_of_band():
+    # 250 ns periods, one disturbed period of 260 ns, then 200 ns periods with one at 200.4 ns
+    halves = [125e-9] * 6 + [130e-9, 130e-9] + [100e-9] * 4 + [100.2e-9, 100.2e-9] + [100e-9] * 12
+    edges = halves_to_edges(halves)
+    times, clk = edge_train(edges)
+    start = edges[6] - 20e-9
+    settled, final = measure.settle_time(times, clk, 0.6, start, 1e-3, 3)
+    assert final == pytest.approx(5e6, rel=1e-9)
+    # the 200.4 ns period (0.2% slow) ends at edges[14]
+    assert settled == pytest.approx(edges[14] - start, abs=1e-12)
+    settled, _ = measure.settle_time(times, clk, 0.6, start, 3e-3, 3)
+    assert settled == pytest.approx(edges[8] - start, abs=1e-12)
+
+
+def test_settle_time_fails_while_the_final_periods_still_move():
+    halves = [125e-9] * 6 + [100e-9] * 6 + [110e-9, 110e-9]
+    times, clk = edge_train(halves_to_edges(halves))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, clk, 0.6, 700e-9, 1e-3, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, clk, 0.6, 700e-9, 1e-3, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, clk, 0.6, 700e-9, 0.0, 2)

@@ -180,6 +180,21 @@ def test_capacitance_from_a_known_current():
     assert model_params.transcapacitance(2e6, current) == pytest.approx(2.15e-12)
 
 
+def test_capacitance_referred_to_the_bottom_plates():
+    # 50 pF through 100 ohm at 1 MHz: the plates lag the drive by 1.8 deg
+    drive = 1 / complex(1, 2 * math.pi * 1e6 * 100 * 50e-12)
+    current = complex(0, 2 * math.pi * 1e6 * 7.8e-12) * drive
+    assert model_params.transcapacitance(1e6, current) == pytest.approx(7.8e-12 * 0.99901, rel=1e-5)
+    referred = current / model_params.bottom_drive(drive)
+    assert model_params.transcapacitance(1e6, referred) == pytest.approx(7.8e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("drive", [complex(0.5, 0.0), complex(1.0, -0.3), complex(0.0, 0.0)])
+def test_bottom_plates_off_the_drive_fail(drive):
+    with pytest.raises(measure.MeasureError, match="bottom plates"):
+        model_params.bottom_drive(drive)
+
+
 def test_reversed_or_resistive_current_fails():
     with pytest.raises(measure.MeasureError, match="lead"):
         model_params.transcapacitance(1e6, complex(0, -2.7e-5))
@@ -187,21 +202,74 @@ def test_reversed_or_resistive_current_fails():
         model_params.transcapacitance(1e6, complex(1e-5, 2.7e-5))
 
 
-def test_array_terms_from_a_known_array():
-    fixed, parasitic, unit = 4.15e-12, 0.1e-12, 28.7e-15
-    by_code = {code: fixed + parasitic + code * unit for code in (0, 1, 64, 127)}
-    terms = model_params.array_terms(by_code, fixed)
-    assert terms["c0"] == fixed
-    assert terms["cp"] == pytest.approx(parasitic)
-    assert terms["cu"] == pytest.approx(unit)
-    assert terms["residual"] == pytest.approx(0.0, abs=1e-18)
-    by_code[64] += 1e-15
-    assert model_params.array_terms(by_code, fixed)["residual"] > 0.5e-15
+def known_array(fixed=4.15e-12, parasitic=0.1e-12, unit=28.7e-15):
+    """C(k) at the bench's codes for banks of 2^i units, each a little off
+    its weight (+0.5% for bit 0, -0.4% for bit 6), as drawn banks are."""
+    trims = (1.005, 0.999, 1.002, 0.998, 1.001, 1.003, 0.996)
+    banks = [unit * (1 << bit) * trims[bit] for bit in range(7)]
+
+    def at(code):
+        return fixed + parasitic + sum(bank for bit, bank in enumerate(banks) if code >> bit & 1)
+
+    return {code: at(code) for code in model_params.CAP_CODES}, banks
 
 
-def test_array_without_code_0_fails():
-    with pytest.raises(measure.MeasureError):
-        model_params.array_terms({1: 4.2e-12, 64: 6e-12, 127: 7.8e-12}, 4.15e-12)
+def test_bench_measures_each_bank_and_the_full_code():
+    assert model_params.CAP_CODES == (0, 1, 2, 4, 8, 16, 32, 64, 127)
+
+
+def test_banks_from_a_known_array():
+    by_code, banks = known_array()
+    terms = model_params.bank_terms(by_code, 4.15e-12)
+    assert terms["c0"] == 4.15e-12
+    assert terms["cp"] == pytest.approx(0.1e-12)
+    assert terms["banks"] == pytest.approx(banks, rel=1e-9)
+    # bit 6 is 0.4% under 64 units, which a line through C(k) would spread over every code
+    assert terms["banks"][6] == pytest.approx(64 * 28.7e-15 * 0.996, rel=1e-9)
+    assert terms["sum_error"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_full_code_off_the_bank_sum_fails():
+    by_code, banks = known_array()
+    by_code[127] += 0.4 * banks[0]
+    assert model_params.bank_terms(by_code, 4.15e-12)["sum_error"] == pytest.approx(0.4, rel=1e-6)
+    for sign in (1, -1):
+        by_code, banks = known_array()
+        by_code[127] += sign * 0.6 * banks[0]
+        with pytest.raises(measure.MeasureError, match="bank sum"):
+            model_params.bank_terms(by_code, 4.15e-12)
+
+
+@pytest.mark.parametrize("code", [0, 8, 127])
+def test_array_without_a_code_fails(code):
+    by_code, _ = known_array()
+    del by_code[code]
+    with pytest.raises(measure.MeasureError, match=f"code {code}"):
+        model_params.bank_terms(by_code, 4.15e-12)
+
+
+def test_bank_that_does_not_add_fails():
+    by_code, _ = known_array()
+    by_code[16] = by_code[0] - 1e-15
+    with pytest.raises(measure.MeasureError, match="bank 4"):
+        model_params.bank_terms(by_code, 4.15e-12)
+
+
+def test_garbled_array_fails():
+    by_code, _ = known_array()
+    by_code[4] = float("nan")
+    with pytest.raises(measure.MeasureError, match="finite"):
+        model_params.bank_terms(by_code, 4.15e-12)
+    by_code, _ = known_array()
+    with pytest.raises(measure.MeasureError, match="fixed"):
+        model_params.bank_terms(by_code, 3.8e-12)
+    with pytest.raises(measure.MeasureError, match="fixed"):
+        model_params.bank_terms(by_code, 0.0)
+
+
+def test_parasitic_may_come_out_a_little_negative():
+    by_code, _ = known_array(parasitic=-11e-18)
+    assert model_params.bank_terms(by_code, 4.15e-12)["cp"] == pytest.approx(-11e-18, rel=1e-3)
 
 
 # ---------------------------------------------------------------- string
@@ -236,6 +304,12 @@ def test_expected_half_period():
         0.1 * 6e-12 / 5e-6 + 8e-9 + model_params.LAG_GUESS)
 
 
+def test_expected_half_period_with_one_slope():
+    # the range ends measure t_d at one slope, which then holds at every slope
+    assert model_params.expected_half(0.1, 5e-6, 6e-12, {0.8e6: 4e-9}) == pytest.approx(
+        0.1 * 6e-12 / 5e-6 + 8e-9 + model_params.LAG_GUESS)
+
+
 def test_slope_error_from_slope():
     # S 1% above I/C: g = 1 - 1/1.01
     assert model_params.slope_error(5e-6, 5e-12, 1.01e6) == pytest.approx(1 - 1 / 1.01)
@@ -248,6 +322,120 @@ def test_slope_error_from_slope():
 def test_slope_error_needs_positive_figures(current, capacitance, slope):
     with pytest.raises(measure.MeasureError):
         model_params.slope_error(current, capacitance, slope)
+
+
+def test_threshold_loss():
+    # a switched step of 99.5 mV against 5 uA * 20 kohm
+    assert model_params.threshold_loss(0.0995, 5e-6, 20e3) == pytest.approx(0.005)
+    assert model_params.threshold_loss(0.1005, 5e-6, 20e3) == pytest.approx(-0.005)
+    with pytest.raises(measure.MeasureError):
+        model_params.threshold_loss(0.0995, 0.0, 20e3)
+
+
+# ---------------------------------------------------------------- drift coefficients
+def test_quadratic_through_the_reference():
+    # R_t of +40 ppm/K and +0.48 ppm/K^2 at -67 K and +98 K from 27 C
+    first, second = 40e-6, 0.48e-6
+    points = [(x, first * x + second * x * x) for x in (-67.0, 98.0)]
+    assert model_params.quadratic(points) == pytest.approx((first, second), rel=1e-9)
+    assert model_params.quadratic(points[::-1]) == pytest.approx((first, second), rel=1e-9)
+
+
+def test_quadratic_keeps_the_sign_of_each_term():
+    points = [(x, -0.3 * x + 10.0 * x * x) for x in (-0.12, 0.12)]
+    assert model_params.quadratic(points) == pytest.approx((-0.3, 10.0))
+    points = [(x, 0.3 * x - 10.0 * x * x) for x in (-0.12, 0.12)]
+    assert model_params.quadratic(points) == pytest.approx((0.3, -10.0))
+
+
+@pytest.mark.parametrize("points", [
+    [(-67.0, 0.001)],
+    [(-67.0, 0.001), (98.0, 0.002), (10.0, 0.0)],
+    [(0.0, 0.001), (98.0, 0.002)],
+    [(98.0, 0.001), (98.0, 0.002)],
+    [(-67.0, float("nan")), (98.0, 0.002)],
+])
+def test_quadratic_refuses_a_bad_set(points):
+    with pytest.raises(measure.MeasureError):
+        model_params.quadratic(points)
+
+
+def drift_figures(laws):
+    """{point: {figure: value}} for {figure: (reference value, relative,
+    TC1, TC2, VC1, VC2)}, at the reference and the range ends."""
+    temp, vdd = model_params.REFERENCE
+    by_point = {}
+    for point in model_params.range_points():
+        dt, dv = point[0] - temp, point[1] - vdd
+        values = {}
+        for figure, (base, relative, tc1, tc2, vc1, vc2) in laws.items():
+            moved = tc1 * dt + tc2 * dt * dt + vc1 * dv + vc2 * dv * dv
+            values[figure] = base * (1 + moved) if relative else base + moved
+        by_point[point] = values
+    return by_point
+
+
+LAWS = {
+    "R_T": (19.6e3, True, 40e-6, 0.48e-6, 0.0, 0.0),
+    "C_127": (7.8e-12, True, 3.3e-6, 0.0, 0.05e-2, -0.1e-2),
+    "I_RAMP": (5.09e-6, True, 28e-6, -0.36e-6, 0.05, -0.10),
+    "I_THR": (5.09e-6, True, 27e-6, -0.37e-6, 0.05, -0.11),
+    "T_D_MID": (3.4e-9, True, -720e-6, 2.4e-6, -0.28, 0.58),
+    "T_REC_0": (7.8e-9, True, 110e-6, 1.2e-6, -0.32, -0.40),
+    "T_REC_127": (6.6e-9, True, 290e-6, 0.5e-6, -0.26, -0.82),
+    "G_0": (0.0095, False, -0.05e-6, 0.24e-8, 0.004, -0.08),
+    "G_127": (0.0103, False, 0.33e-6, 0.63e-8, 0.006, -0.04),
+    "DV_LOSS_0": (0.0040, False, 0.037e-6, 0.0, 0.0007, -0.02),
+    "DV_LOSS_127": (0.0027, False, 0.049e-6, 0.0002e-6, 0.0003, 0.0),
+}
+
+
+def test_drift_coefficients_of_known_laws():
+    found = model_params.drift_coefficients(drift_figures(LAWS))
+    terms = {term: figure for term, figure, _ in model_params.DRIFT_TERMS}
+    assert sorted(terms.values()) == sorted(LAWS)
+    for term, figure in terms.items():
+        _, _, tc1, tc2, vc1, vc2 = LAWS[figure]
+        for order, value in zip(("TC1", "TC2", "VC1", "VC2"), (tc1, tc2, vc1, vc2)):
+            assert found[f"{term}_{order}"] == pytest.approx(value, rel=1e-6, abs=1e-15), f"{term}_{order}"
+
+
+def test_absolute_shares_are_not_scaled_by_their_value():
+    # g from 1.0% to 1.5% at 125 C is +0.5% of slope, whatever g was
+    laws = dict(LAWS, G_0=(0.01, False, 0.005 / 98, 0.0, 0.0, 0.0))
+    found = model_params.drift_coefficients(drift_figures(laws))
+    assert found["G_0_TC1"] * 98 == pytest.approx(0.005, rel=1e-6)
+    assert found["G_0_TC2"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_drift_without_a_range_end_fails():
+    by_point = drift_figures(LAWS)
+    del by_point[(125.0, 1.2)]
+    with pytest.raises(measure.MeasureError, match="125 C, 1.2 V"):
+        model_params.drift_coefficients(by_point)
+
+
+def test_drift_without_a_figure_fails():
+    by_point = drift_figures(LAWS)
+    del by_point[(27.0, 1.08)]["T_REC_127"]
+    with pytest.raises(measure.MeasureError, match="T_REC_127"):
+        model_params.drift_coefficients(by_point)
+
+
+def test_garbled_drift_figure_fails():
+    by_point = drift_figures(LAWS)
+    by_point[(-40.0, 1.2)]["R_T"] = float("inf")
+    with pytest.raises(measure.MeasureError, match="finite"):
+        model_params.drift_coefficients(by_point)
+    by_point = drift_figures(LAWS)
+    for values in by_point.values():
+        values["I_THR"] = 0.0
+    with pytest.raises(measure.MeasureError, match="reference"):
+        model_params.drift_coefficients(by_point)
+
+
+def test_range_points_are_the_reference_and_both_ends():
+    assert model_params.range_points() == [(27.0, 1.2), (-40.0, 1.2), (125.0, 1.2), (27.0, 1.08), (27.0, 1.32)]
 
 
 # ---------------------------------------------------------------- reading

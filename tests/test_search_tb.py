@@ -91,7 +91,13 @@ MODEL_TEXT = """
   parameter real I_THR      = 5.00e-6,
   parameter real R_T        = 20.0e3,
   parameter real C0         = 4.15e-12,
-  parameter real CU         = 25.0e-15,
+  parameter real C_B0       = 25.0e-15,
+  parameter real C_B1       = 50.0e-15,
+  parameter real C_B2       = 0.10e-12,
+  parameter real C_B3       = 0.20e-12,
+  parameter real C_B4       = 0.40e-12,
+  parameter real C_B5       = 0.80e-12,
+  parameter real C_B6       = 1.60e-12,
   parameter real T_D_SLOW   = 4.9e-9,
   parameter real T_D_FAST   = 4.6e-9,
   parameter real T_REC_0    = 5.2e-9,
@@ -103,13 +109,13 @@ MODEL_TEXT = """
 def test_nominal_parameters():
     values = search_dies.nominal(MODEL_TEXT)
     assert values["R_T"] == 20.0e3
-    assert values["CU"] == 25.0e-15
+    assert values["C_B6"] == 1.60e-12
     assert values["T_REC_127"] == 7.0e-9
 
 
 def test_nominal_parameter_missing():
-    with pytest.raises(search_dies.DiesError, match="CU"):
-        search_dies.nominal(MODEL_TEXT.replace("CU ", "CX "))
+    with pytest.raises(search_dies.DiesError, match="C_B3"):
+        search_dies.nominal(MODEL_TEXT.replace("C_B3 ", "C_X3 "))
 
 
 def test_dies_spread_and_seed():
@@ -120,7 +126,10 @@ def test_dies_spread_and_seed():
     column = {name: [die[i] / values[name] for die in dies] for i, name in enumerate(search_dies.FIELDS)}
     assert statistics.mean(column["C0"]) == pytest.approx(1.0, abs=0.003)
     assert statistics.stdev(column["C0"]) == pytest.approx(0.02, rel=0.1)
-    assert statistics.stdev(column["CU"]) == pytest.approx(0.03, rel=0.1)
+    assert statistics.stdev(column["C_B0"]) == pytest.approx(0.03, rel=0.1)
+    # the banks of a die move together, by a factor of their own
+    assert column["C_B0"] == pytest.approx(column["C_B6"])
+    assert column["C_B0"] != pytest.approx(column["C0"])
     assert statistics.stdev(column["T_D_FAST"]) == pytest.approx(0.10, rel=0.1)
     # one factor a die for each delay group
     assert column["T_D_SLOW"] == pytest.approx(column["T_D_FAST"])

@@ -492,3 +492,77 @@ that its qs and qbs drive. pc_rev now moves t_over and t_rec by -1.49 and +1.27 
 (-0.53 and +0.28 ns before), nearly cancelling. No single group left carries more than 0.29% a
 step, so a further cut of the supply term needs the whole decision path and the OTA's headroom on
 a supply of their own.
+
+## 20 Code changes while the oscillator runs
+
+Bench trim_change steps the code pins in the middle of a clk high phase while the oscillator runs,
+and times every clk and q phase from there against the half period of the faster code. It runs
+the steps 63-64, 0-127 and 127-0 at each corner and 64-63 and 64-96 at tt, as chains of codes in
+one run each. The rows ask for no phase under 80% of the faster code's half period
+(trim_change_phase), no q phase under 40% (trim_change_runts) and every period within 0.1% of its
+final frequency 2 us after the step (trim_change_settle). The table gives the circuit as built,
+with the code pins straight on both trim arrays (dev runs of the bench's first form, one step a
+run, on the circuit of commit b62ffcc).
+
+| step | tt phase | tt settled | slow phase | slow settled | fast phase | fast settled |
+|---|---|---|---|---|---|---|
+| 63 to 64 | 100.3% | 1.31 us | 51.6% | 2.09 us | 100.5% | 2.12 us |
+| 0 to 127 | 53.6% | 2.28 us | 53.2% | over 2.2 us | 53.7% | over 2.2 us |
+| 127 to 0 | 84.7% | 0.88 us | 65.9% | 1.08 us | 83.7% | 1.33 us |
+| 64 to 63 | 99.7% | 1.30 us | | | | |
+| 64 to 96 | 53.7% | 1.61 us | | | | |
+
+No run gave a q phase under 40%. Two effects set these figures. A clear bank holds no charge (both
+plates at the output), so a bank that joins takes Cb*(v_sum - v_out) from the summing node; the
+common-mode part, 2*Cb*(vcmi - vcmo) with vcmi - vcmo = 100 mV, is only given back by the
+summing-node servo in pc_sink, whose sink current moves the ramp meanwhile (sp and sn fell 27 mV at
+63 to 64, tt, and came back with a time constant of about 380 ns). And the series switches, up to
+256 um wide on the summing node, throw their channel and overlap charge onto sp and sn when they
+turn off, and draw it when they turn on: the summing nodes moved by 0.4 to 0.7 V in the review's
+probes.
+
+Four attempts were made and reviewed; none was built. Each ran bench trim_change (dev) on a working
+copy, and each was read by a reviewer who had no part in it (doc/design_review.rst, rounds Y, Z, AA
+and AB).
+
+| attempt | change | shortest phase | settling | why it was not kept |
+|---|---|---|---|---|
+| 1 | a register (pc_treg) loading t6..t0 at clk falling, right after a decision | 3.00 ns (2.3%) at tt, 63 to 64 and 127 to 0; 3.7 ns at slow | 2.32 us (tt, 0 to 127) | a clearing bank's switch charge kicks outp past the new threshold within the latch's guard of about 3 ns: two extra decisions |
+| 2 | attempt 1, and each bank's bottom plate switched between the output and vcmo, its top plate always on the summing node | 100% at tt; 3.71 ns at slow, 127 to 0 | about 0.6 us (tt, 0 to 127); 2.11 us (slow, 63 to 64) | the joining switches' channels hang on the OTA outputs: f(127) fell 21% at tt, the trim steps grew to 1.84%, drift at slow rose to 1.40% and pm_cmfb fell to 28 deg |
+| 3 | attempt 1, and a half-size dummy switch on the summing node for each series switch, with per-bit gate drivers | 3.00 ns at tt and 3.70 ns at slow, 127 to 0; 81.7% at tt, 63 to 64 | 2.26 us (tt, 0 to 127) | the dummy's gate lags its switch's by a gate; the dummies load the summing node at low codes (drift at tt 1.07% against 0.74%) |
+| 4 | a register that sets bits at clk falling and clears them at clk rising, so that a change passes through the union of the two codes | 3.00 ns at tt (127 to 0, 63 to 64, 64 to 63), 11.04 ns (0 to 127) | 0.96 to 2.43 us at tt | a kick right after either decision undoes it, whatever its sign |
+
+Two trials were not counted as attempts: a summing-node servo three times faster (rz of pc_sink,
+on attempt 3; 0 to 127 at tt settled in 2.24 us against 2.6 us, and pm_servo stayed 93.8 deg) and
+slow code inverters (L of 4 and 8 um) with the pins straight on the arrays (63 to 64 at tt gave a
+9.61 ns phase). In the third review, the code stepped 1.7 ns after clk rising with no register
+gave no runt, with shortest phases of 81.1% at tt and 69.7% at slow.
+
+Loading the code at a decision is the worst place: the comparator has just flipped, the guard is
+short, and any kick of the summing nodes is read as a new decision. The kick has to be cut at its
+source. The ways on are a clear bank that already holds its share of charge without putting a
+switch on the output (a parked plate from a low-impedance buffered level, with both gates of each
+switch driven by one node) and a summing-node servo that returns common-mode charge without
+moving the differential ramp. trim_change_phase, trim_change_settle and the planted fault of a
+register bypass stay on the pending list; trim_change_runts is met by the circuit as built.
+
+The trim search's flow is timed at a 75 ns clock: the fast corner's code-0 half period, 75 ns
+with 3% for mismatch and drift, shortened to the 51.6% that bench trim_change measured is 38.7 ns,
+and the search's logic is clocked on rising edges only.
+
+## 21 Bench time with the code-change bench
+
+Bench trim_change adds about 90 us of oscillator transient in seven runs, and the model bench now
+runs its block benches at five conditions, so CI would have grown by about 45 core-minutes, past
+the 45 minutes that bound it. Two benches were made cheaper, neither by loosening a row.
+
+Bench bracket ran codes 0 and 127 from power-up in two runs a sample (166 runs in CI). It now
+starts at code 127, reads f127 over the three periods to the fourth edge as before, steps the code
+to 0 mid-ramp through the code pins' own 1 kohm and 1 ns edges, and reads f0 over the last three
+periods 2.1 us later. A 127 to 0 step settles within 0.1% in 1.4 us at every corner (section 20).
+On the nominal die (dev runs) this gave f0 4.3787 and 6.4761 MHz and f127 2.5065 and 3.7354 MHz at
+slow and fast, against 4.381, 6.476, 2.507 and 3.735 MHz from two runs (CI run of commit cc5a5bd):
+within 0.05%, against the rows' margin of about 7%.
+
+Bench trim_change runs at a 4 ns largest step, which moved f by 0.002% against 2 ns (section 14),
+far inside the 0.1% its settling is judged by.
