@@ -17,7 +17,7 @@ the model in Icarus, two readings of the shorter decision path, one of its first
 W3) and one of the form built (X1 to X3), with transients on mismatch dies, and four readings of
 attempts at code changes while running, none of which was built: a trim register loading at clk
 falling (Y1 to Y10), bottom plates parked at vcmo (Z1 to Z7), dummy switches on the summing node
-(AA1 to AA6) and a register that sets at one clk edge and clears at the other (AB rows), each with
+(AA1 to AA6) and a register that sets at one clk edge and clears at the other (AB1 to AB6), each with
 runs of bench trim_change. The findings
 of the first and third rounds are stated in full in the project's design review of the plan;
 this table keeps each failing case short.
@@ -632,4 +632,51 @@ result.
      - Holds
      - Recorded as a way on (doc/design-notes.md, section 20).
      - The review's decks at tt and slow.
+     - As stated.
+   * - AB1
+     - Fourth attempt (a register that sets at clk falling and clears at clk rising): in the
+       netlist the rise flop is transparent for about three gates after clk falls, so clears
+       came at clk falling (0.38 ns after it at tt), and the NOR pair computed t = rise and
+       (fall or t), so sets came at clk rising.
+     - High
+     - Attempt not built.
+     - The review's decks of pc_treg alone at tt, slow and fast.
+     - As stated.
+   * - AB2
+     - Fourth attempt: a change that sets and clears bits passed through their intersection, a
+       faster code, not their union: 64 to 63 stepped in a low phase gave 52.77 ns, 40.6% of
+       the faster half period (tt).
+     - High
+     - Attempt not built.
+     - The review's oscillator deck at tt.
+     - As stated.
+   * - AB3
+     - Fourth attempt in bench trim_change at tt: 11.04 ns (0 to 127), 3.00 ns (127 to 0, 63 to
+       64, 64 to 63), seven runt phases; 64 to 96, which only sets a bit, gave 99.8%.
+     - High
+     - Attempt not built.
+     - Bench trim_change at tt (dev).
+     - trim_change_phase 2.31%.
+   * - AB4
+     - With the intended timing made ideal (XSPICE logic, a review experiment): 127 to 0 cleared
+       at clk rising gave 53.7%, 63 to 64 76.9%, 64 to 63 75.9%, and 0 to 127 settled in 2.52 us.
+       A clear fails at either edge, and the kick itself has to be made smaller.
+     - High
+     - None built; recorded as the way on (doc/design-notes.md, section 20).
+     - The review's runs at tt.
+     - As stated.
+   * - AB5
+     - Bench trim_change steps the code only in the middle of a clk high phase; a step in a low
+       phase or near an edge is not run.
+     - Medium
+     - Listed on the pending list (trim_change_positions).
+     - signoff/pending.
+     - Open.
+   * - AB6
+     - The rest of the macro with the fourth attempt in place held: phase margins as before,
+       250.35 uA at tt, trim steps 0.561 to 0.698%, start-up at tt as before, bracket at slow and
+       fast within 0.3% of the schematic record.
+     - Holds
+     - None.
+     - Benches stab (three corners), supply, steps, startup (tt) and bracket (slow, fast), dev.
      - As stated.

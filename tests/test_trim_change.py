@@ -143,27 +143,3 @@ def test_code_step_rejects_bad_values():
     with pytest.raises(measure.MeasureError):
         oscillator.CodeStep([5], [50e-9], 3e-6, edge=6).counter()
 
-
-# ---------------------------------------------------------------- bench bracket's two codes
-def test_bracket_reads_code_127_before_the_step_and_code_0_at_the_end():
-    import bracket
-    halves = [200e-9] * 8 + [150e-9, 130e-9] + [100e-9] * 12
-    times, clk, _, edges = train(halves)
-    marker = [0.0 if time < edges[8] + 60e-9 else 1.0 for time in times]
-    f0, f127 = bracket.figures(times, clk, marker, VDD)
-    assert f127 == pytest.approx(2.5, rel=1e-4)
-    assert f0 == pytest.approx(5.0, rel=1e-4)
-
-
-def test_bracket_fails_without_enough_periods_on_either_side():
-    import bracket
-    times, clk, _, edges = train([200e-9] * 4 + [100e-9] * 12)
-    marker = [0.0 if time < edges[4] + 60e-9 else 1.0 for time in times]
-    with pytest.raises(measure.MeasureError):
-        bracket.figures(times, clk, marker, VDD)
-    times, clk, _, edges = train([200e-9] * 10 + [100e-9] * 4)
-    marker = [0.0 if time < edges[10] + 60e-9 else 1.0 for time in times]
-    with pytest.raises(measure.MeasureError):
-        bracket.figures(times, clk, marker, VDD)
-    with pytest.raises(measure.MeasureError):
-        bracket.figures(times, clk, [0.0] * len(times), VDD)

@@ -211,6 +211,8 @@ make targets outside CI, whose results are in doc/design-notes.md:
 | `make schematic-records` | benches drift, bracket, supply and startup with every block a schematic, into doc/records/schematic_view.txt |
 | `make drift-dies` | bench drift at all nine points on 20 mismatch dies at slow and 10 at tt (seeds 1 to N), into doc/records/drift_dies.md |
 | `make supply-blocks` | each block on a supply pin of its own, moved by 0.12 V one at a time, at tt and slow, into doc/records/supply_blocks.txt |
+| `make supply-steps` | supply steps between 1.08, 1.2 and 1.32 V in 100 ns and 1 us while running, at each corner's process and temperature, into doc/records/supply_steps.md |
+| `make characteristics` | df/dV, df/dT and the duty cycle from bench drift, the period jitter estimate from .noise and the supply current with en low at 125 C, into doc/records/characteristics.md |
 | `flow/run.sh` | the trim search through the stock OpenROAD flow into build/flow/, as bench flow runs it |
 
 The project needs these tools, which are installed on the project's machines and not vendored:
@@ -229,8 +231,9 @@ The trim search `rtl/pc_search.sv` is taken to layout by the kit's stock OpenROA
 ihp-sg13g2 with the sg13g2_stdcell cells. `flow/run.sh` runs the flow's `make finish` in
 `build/flow/` (or a folder given as its argument) on two cores with a fixed seed, then times the
 routed design once at each corner, each loaded alone, with the flow's extracted parasitics and
-derates of 0.95 early and 1.05 late on cell and net delays. The clock is 150 ns, since code 0, the
-search's reset code, runs at up to 6.41 MHz. start, win and rst_n are asynchronous, so they have no
+derates of 0.95 early and 1.05 late on cell and net delays. The clock is 75 ns: code 0 runs at up
+to 6.48 MHz at the fast corner, a 75 ns half period with 3% for mismatch and drift, and a code change
+while running may shorten a phase to about half of that (bench trim_change). start, win and rst_n are asynchronous, so they have no
 input delay, a 20 ns bound and no hold check; the outputs get 40% of the period. The flow's own
 `make lvs` fails as installed and is not run. Bench flow (`benches/flow.py`) prints
 route_violations, slack_slow_ns and slack_fast_ns, the smaller of the worst setup and hold slack
@@ -248,6 +251,6 @@ at 1.08 V, 125 C and at 1.32 V, -40 C.
 | `flow/` | the stock OpenROAD flow's settings, constraints and timing script for the trim search |
 | `benches/` | ngspice decks and command benches, and the measurement code (`measure.py`, `netlist.py`) |
 | `design/` | sizing scripts and their generated tables: the composite resistor share, the OTA's potential distribution |
-| `signoff/` | `pintail.toml`, `ota.toml`, the locked limits and corners, `pending`, `crossings/` for `make crossings`, and `records/` for `make supply-blocks` and `make drift-dies` |
+| `signoff/` | `pintail.toml`, `ota.toml`, the locked limits and corners, `pending`, `crossings/` for `make crossings`, and `records/` for the record targets |
 | `tests/` | tests of the measurement and layout code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet (`datasheet.md`), design notes, the design review (`design_review.rst`), long records (`records/`), plots and their scripts |

@@ -71,7 +71,7 @@ The figures in section 4 hold under the conditions below.
 | vref | | 0.30 | | V |
 | vref source impedance | | 10 | | kohm |
 | clk load | | | 100 | fF |
-| trim code change | between trim windows only, or with en low | | | |
+| trim code change | at any time; while running it shortens one phase (section 4.6) | | | |
 
 The process corners are tt, slow (ss devices, -40 C, 1.08 V, high-resistance and high-capacitance
 passives) and fast (ff devices, 125 C, 1.32 V, low-resistance and low-capacitance passives). The
@@ -251,6 +251,24 @@ phase on clk or q is below 40% of a half period in any of the 36 steps, and no o
 more than two decisions. A rising step shortens a phase most, because the current rises before the
 threshold follows. The frequency settles within 3.0 us.
 
+### 4.6 Code changes while running
+
+The code pins t6..t0 drive the trim switches directly, so a code change acts at once, whenever it
+comes. A bank that joins holds no charge and takes its share from the summing node, and the
+series switches put their gate charge on it, so the phase in progress or the next one ends early
+and the frequency takes up to about 2.5 us to settle. No code change gives a runt (a phase under
+40% of a half period) or a second decision in a half period. Bench trim_change steps the code in
+the middle of a clk high phase and times every clk and q phase from there against the half period
+of the faster of the two codes (run A).
+
+RT_TABLE
+
+The shortest phase is below the 80% that the project aims at (rows trim_change_phase and
+trim_change_settle, section 9). Logic clocked by clk must therefore take a phase of about half a
+half period after a code change: the trim search is timed at a 75 ns clock (section 7). Firmware
+that re-trims in the field sees the same phases: the 63 to 64 carry is as short as the largest
+step at slow.
+
 ## 5 Trim range and step
 
 Code 0 gives the highest frequency and code 127 the lowest. At 27 C and 1.2 V the range spans
@@ -346,36 +364,54 @@ Through the kit's stock OpenROAD flow the search takes 937 standard cells (12,23
 ## 8 Model
 
 model/pc_model.sv is the macro in real numbers, with the ports en, t[6:0], clk, and vdd and temp as
-real inputs. It computes each half period from the equation of section 1, with two additions that
-the block benches show. t_d is taken at the ramp's own slope, between the two slopes of codes 127
-and 0. The ramp in the integrator runs 0.7 to 2.3% faster than I/C(k), so the model takes that
-slope error g from the integrator bench at codes 0, 64 and 127, S = I/(C(k)*(1 - g)). The model
-starts like the macro: run comes t_run after en, and the first edge after a ramp of half the step,
-(dV/2)/S + t_d + t_rec, later. When en falls, a high phase ends at its own time. Its parameters
-are module parameters, and a testbench may set the copies inside before en rises.
+real inputs. It computes each half period as
 
-The command bench model takes every parameter from block benches of the same run, at the corner.
+    T/2 = dV/S + 2*t_d(S) + t_rec(k),  dV = I_thr*R_t*(1 - l(k)),  S = I/(C(k)*(1 - g(k))),
+
+with C(k) = C0 + Cp plus the bank capacitance C_Bi of each bit i set in k. t_d is taken at the
+ramp's own slope, between the slopes of codes 127 and 0. The ramp in the integrator runs 0.7 to
+2.3% faster than I/C(k), which g carries, and vth is still settling when outp crosses it, so the
+switched step falls short of I_thr*R_t by l, 0.27% at code 127 to 0.40% at code 0 (tt). g, l and
+t_rec are measured at codes 0, 64 and 127 and taken on straight lines in k between them. The model
+starts like the macro: run comes t_run after en, and the first edge after a ramp of half the step,
+(dV/2)/S + t_d + t_rec, later. When en falls, a high phase ends at its own time. A code change
+acts at once, as the code pins drive the trim switches directly: the rest of the half period in
+progress runs at the new code's rate. The transistors add the switches' charge kick (section 4.6),
+which the model leaves out.
+
+Each term follows X = X(27 C, 1.2 V)*(1 + a1*dT + a2*dT^2 + b1*dV + b2*dV^2), where dT and dV are
+taken from 27 C and 1.2 V; for g and l the polynomial is added to the share. The second-order terms
+are kept because the curvature of R_t, g and t_rec in temperature moves f by 0.3 to 0.6% at 125 C.
+The command bench model takes every parameter and coefficient from block benches at the corner's
+process, at 27 C and 1.2 V, at -40 and 125 C (1.2 V) and at 1.08 and 1.32 V (27 C).
 
 | parameter | block bench |
 |---|---|
 | I, I_thr | pc_vi into its real loads (isrc through a conducting reversal gate to vcmi, ithr into pc_thr) |
 | R_t, dV | pc_thr, AC into the taps |
-| C0, Cu, Cp | pc_cap at codes 0, 1, 64 and 127, bottom-to-top capacitance; C0 from its fixed capacitor alone |
+| C0, C_B0 to C_B6, Cp | pc_cap at codes 0, 1, 2, 4, ..., 64 and 127, bottom-to-top capacitance, each bank C(2^i) - C(0); C(127) checks their sum; C0 from its fixed capacitor alone |
 | t_d at two slopes | the decision-path ramp bench (pc_thr, pc_cmp, pc_latch, pc_rev) |
-| t_rec and g at codes 0, 64, 127 | the integrator (pc_ota with both banks, pc_sink, pc_rev, pc_thr and the comparators as load) with the latch driven from the bench |
+| t_rec, g and l at codes 0, 64, 127 | the integrator (pc_ota with both banks, pc_sink, pc_rev, pc_thr and the comparators as load) with the latch driven from the bench |
 | t_run | the transistor runs of the same bench |
 
-The table gives the model's error against the whole oscillator on transistors (run A).
+The coefficients at tt (dev run of bench model on the circuit of commit b62ffcc) are:
 
-| corner | f at code 0, transistors / model (MHz) | code 64 | code 127 | err_pct |
+| term | a1 (ppm/K) | a2 (ppm/K^2) | b1 (%/V) | b2 (%/V^2) |
 |---|---|---|---|---|
-| slow (-40 C, 1.08 V) | 4.3336 / 4.3282 | 3.1459 / 3.1392 | 2.4941 / 2.4921 | 0.21 |
-| tt (27 C, 1.2 V) | 5.2776 / 5.2628 | 3.8285 / 3.8154 | 3.0365 / 3.0296 | 0.34 |
-| fast (125 C, 1.32 V) | 6.4607 / 6.4371 | 4.7067 / 4.6870 | 3.7472 / 3.7425 | 0.42 |
+| R_t | +40.4 | +0.480 | 0.00 | 0.0 |
+| C(k) | +3.5 | 0.001 | 0.00 | 0.0 |
+| I | +28.0 | -0.360 | +4.98 | -10.4 |
+| I_thr | +27.7 | -0.364 | +4.98 | -10.4 |
+| t_d | -676 | +1.12 | -27.7 | +3.0 |
+| t_rec, code 0 / 127 | +117 / +288 | +1.11 / +0.60 | -31.9 / -26.5 | -42.5 / -79.7 |
+| g, code 0 / 127 (added) | -4.8 / +32.9 | +0.240 / +0.629 | +0.43 / +0.61 | -8.1 / -4.2 |
+| l, code 0 / 127 (added) | +3.6 / +4.8 | -0.011 / +0.025 | +0.09 / +0.03 | -2.0 / 0.0 |
 
-The temperature and supply coefficients of the model's terms default to zero. The model is
-therefore right at the point where its parameters were taken, and its drift over temperature and
-supply has not been characterised.
+The table gives the model against the whole oscillator on transistors at each corner's own
+temperature and supply (run A): the model with its parameters taken there (row model_agree) and
+the model with its parameters from 27 C and 1.2 V and the coefficients (row model_drift_agree).
+
+MODEL_TABLE
 
 ## 9 Known limitations
 

@@ -553,16 +553,16 @@ and the search's logic is clocked on rising edges only.
 ## 21 Bench time with the code-change bench
 
 Bench trim_change adds about 90 us of oscillator transient in seven runs, and the model bench now
-runs its block benches at five conditions, so CI would have grown by about 45 core-minutes, past
-the 45 minutes that bound it. Two benches were made cheaper, neither by loosening a row.
+runs its block benches at five conditions, so CI grows by about 45 core-minutes. Bench
+trim_change runs at a 4 ns largest step, which moved f by 0.002% against 2 ns (section 14), far
+inside the 0.1% its settling is judged by.
 
-Bench bracket ran codes 0 and 127 from power-up in two runs a sample (166 runs in CI). It now
-starts at code 127, reads f127 over the three periods to the fourth edge as before, steps the code
-to 0 mid-ramp through the code pins' own 1 kohm and 1 ns edges, and reads f0 over the last three
-periods 2.1 us later. A 127 to 0 step settles within 0.1% in 1.4 us at every corner (section 20).
-On the nominal die (dev runs) this gave f0 4.3787 and 6.4761 MHz and f127 2.5065 and 3.7354 MHz at
-slow and fast, against 4.381, 6.476, 2.507 and 3.735 MHz from two runs (CI run of commit cc5a5bd):
-within 0.05%, against the rows' margin of about 7%.
-
-Bench trim_change runs at a 4 ns largest step, which moved f by 0.002% against 2 ns (section 14),
-far inside the 0.1% its settling is judged by.
+A shorter bench bracket was tried and not kept: one run a sample starting at code 127, reading
+f127 over the three periods to the fourth edge, then stepping the code to 0 mid-ramp and reading
+f0 over the last three periods 2.1 us later. On the nominal die it agreed with the two runs within
+0.05% (dev runs: f0 4.3787 and 6.4761 MHz, f127 2.5065 and 3.7354 MHz at slow and fast, against
+4.381, 6.476, 2.507 and 3.735 MHz), but in a CI run of commit bee69fa, stopped after 24 minutes,
+its runs took 114 s of one core each (61 runs), about 157 core-minutes for the bench against 89
+for two runs a sample in the CI run of commit cc5a5bd. The same run's drift transients took 56
+core-minutes against 42 there, so the machine ran about a third slower, but the one-run form
+still cost more; the cause was not traced. Bench bracket keeps two runs a sample.
