@@ -67,10 +67,10 @@ clk has no runt pulse.
 
 ## 2 Results
 
-The figures below are from the CI run of `make check` on a clean clone of commit cc5a5bd on
-2026-12-26 (41.3 min on 8 cores; `signoff run signoff/ota.toml` SIGNOFF PASS, `signoff run
-signoff/pintail.toml` SIGNOFF OPEN with every failed row on the pending list; later commits change
-only documents, records, plots, the pending list's text and test code). In every oscillator bench
+The figures below are from the CI run of `make check` on a clean clone of commit bb557ad on
+2026-12-26 (46.4 min on 8 cores, over the 45 minutes that bound it; `signoff run signoff/ota.toml`
+SIGNOFF PASS, `signoff run signoff/pintail.toml` SIGNOFF OPEN with every failed row on the pending
+list; later commits change only documents, the pending list's text and plots). In every oscillator bench
 pc_ota is the netlist that Magic extracted from its layout (capacitance only, 835 wiring
 capacitors, 661 fF) and the other blocks are schematics with estimated wire loads. The netlist
 column of signoff's values.csv says "schematic" for these rows; row core_extracted, which counts
@@ -85,7 +85,7 @@ as tt / slow / fast.
 
 | row | limit | tt | slow | fast | view | model | status |
 |---|---|---|---|---|---|---|---|
-| trim code at 27 C, 1.2 V | | 54 | 16 | 107 | extracted core | 53 / 15 / 106 (search) | |
+| trim code at 27 C, 1.2 V | | 54 | 16 | 107 | extracted core | 54 / 16 / 107 (search) | |
 | trimmed frequency (MHz) | | 4.0011 | 3.9944 | 3.9972 | extracted core | | |
 | trimmed_tt: error at the nearest code | 0.5% | 0.03% | | | extracted core | | met |
 | drift over -40 to 125 C, 1.08 to 1.32 V | 1.5% | 0.74% | 1.00% | 0.81% | extracted core | | met |
@@ -93,8 +93,8 @@ as tt / slow / fast.
 | stretch: drift | 0.75% | 0.74% | 1.00% | 0.81% | extracted core | | met at tt, missed by 0.25% (slow) and 0.06% (fast) |
 | own: drift_dies, 4 mismatch dies at slow | 1.5% | | 0.99 to 1.25% | | extracted core | | met |
 | own: supply_shift, f(1.32 V) - f(1.08 V) at 27 C | 0.5% | 0.95% | 1.22% | 0.72% | extracted core | | missed, pending |
-| f at code 0, 27 C, 1.2 V (MHz) | 4.00 or more | 5.280 | 4.381 | 6.476 | extracted core | 5.263 / 4.328 / 6.437 | met |
-| f at code 127, 27 C, 1.2 V (MHz) | 4.00 or less | 3.035 | 2.507 | 3.735 | extracted core | 3.030 / 2.492 / 3.743 | met |
+| f at code 0, 27 C, 1.2 V (MHz) | 4.00 or more | 5.280 | 4.381 | 6.476 | extracted core | 5.281 / 4.380 / 6.474 | met |
+| f at code 127, 27 C, 1.2 V (MHz) | 4.00 or less | 3.035 | 2.507 | 3.735 | extracted core | 3.037 / 2.513 / 3.738 | met |
 | f at code 0, 40 mismatch samples, least (MHz) | 4.00 or more | | 4.296 | 6.366 | extracted core | | met |
 | f at code 127, 40 mismatch samples, most (MHz) | 4.00 or less | | 2.555 | 3.803 | extracted core | | met |
 | trim steps 0-1 to 63-64 | more than 0, at most 0.8% | 0.561% to 0.698% | | | extracted core | | met |
@@ -110,12 +110,13 @@ as tt / slow / fast.
 | first edge after en (us) | 10 | 4.02 | 4.87 | 3.34 | extracted core | 4.04 / 4.94 / 3.37 | met |
 | first edge after a 2 us supply ramp (us) | 10 | 3.33 | 4.38 | 2.39 | extracted core | | met |
 | supply current, code 64 (uA) | 300 | 249.7 | | | extracted core | | met |
-| model against transistors, codes 0, 64, 127 | 1% | 0.34% | 0.21% | 0.42% | model, extracted core | | met |
+| model against transistors, codes 0, 64, 127, parameters at the corner's own point | 1% | 0.06% | 0.08% | 0.20% | model, extracted core | | met |
+| own: model_drift_agree, the same with parameters from 27 C, 1.2 V and their coefficients | 0.3% | 0.06% | 0.25% | 0.12% | model, extracted core | | met |
 | search on the model: codes from the nearest | 0 | 0 | 0 | 0 | model | | met |
 | search bench on the model: failed cases of 388 | 0 | 0 | | | model, RTL | | met |
 | search reset test: unknown output bits | 0 | 0 | | | RTL | | met |
 | flow: route violations | 0 | 0 | | | routed | | met |
-| flow: worst slack at slow, at fast, 5% derate (ns) | 0 | 0.520, 0.187 | | | routed | | met |
+| flow: worst slack at slow, at fast, 5% derate, 75 ns clock (ns) | 0 | 0.499, 0.176 | | | routed | | met |
 | own: core_extracted, wiring capacitors in the simulated pc_ota | 1 | 835 | 835 | 835 | extracted core | | met |
 | own: clk edges before run, runt pulses | 0 | 0, 0 | 0, 0 | 0, 0 | extracted core | | met |
 | own: extra decisions, oscillator and decision path | 0 | 0, 0 | 0, 0 | 0, 0 | extracted core; schematic | | met |
@@ -126,6 +127,9 @@ as tt / slow / fast.
 | own: integrator lag t_rec at the trim point (ns) | 3 | 4.90 | 5.31 | 4.35 | extracted core | | missed, pending |
 | own: change of t_rec, of t_over over the nine points | 0.3% | 0.40%, 0.66% | 0.42%, 1.31% | 0.37%, 0.49% | extracted core | | missed, pending |
 | own: f change with OTA tail at 0.8 and 1.2 times | 0.1% | 0.94% | | | extracted core | | missed, pending |
+| own: trim_change_phase, shortest phase after a code change while running | 80% | 53.6% | 51.5% | 53.7% | extracted core | | missed, pending |
+| own: trim_change_settle, settling to 0.1% after a code change (us) | 2 | 2.28 | 2.38 | over 3.4 | extracted core | | missed, pending |
+| own: trim_change_runts, q phases under 40% after a code change | 0 | 0 | 0 | 0 | extracted core | | met |
 
 The drawn core is signed off alone in `signoff/ota.toml` (kind analog).
 
@@ -154,9 +158,13 @@ and 10 dies at tt 0.73 to 1.04% (median 0.89%). The decision path, its attempts 
 term block by block are in doc/design-notes.md, sections 18 and 19.
 
 The model, the trim search and the production trim procedure are described in the datasheet,
-`doc/datasheet.md`. The model is within 0.42% of the transistors at codes 0, 64 and 127 at every
-corner, and the trim search lands on the model's nearest code at each. Through the stock OpenROAD
-flow the search takes 937 standard cells and routes with no violation.
+`doc/datasheet.md`. The model takes its parameters at 27 C and 1.2 V, with temperature and supply
+coefficients for every term, and is within 0.25% of the transistors at codes 0, 64 and 127 at each
+corner's own temperature and supply; the trim search lands on the model's nearest code at each.
+Through the stock OpenROAD flow the search takes 939 standard cells and routes with no violation.
+A code change while the oscillator runs acts at once and shortens a phase to about half a half
+period; four attempts at a protection were reviewed and none was built (doc/design-notes.md,
+section 20).
 
 The plot below (generated by `doc/plot_drift.py` from the same run) shows the trimmed frequency
 over temperature and supply at each corner, against the 4.00 MHz +- 2% band.
@@ -164,28 +172,30 @@ over temperature and supply at each corner, against the 4.00 MHz +- 2% band.
 ![frequency over temperature and supply](doc/drift.png)
 
 The table gives each bench's span in that run, from the times of its run folders, counted from
-the start of `signoff run signoff/pintail.toml`. The benches overlap and share the 8 cores; each
-whole-oscillator transient takes about half a minute to a minute of one core. The run took 41.3
-minutes, under the 45 minutes that bound it but over the 30 minutes that CI aims at, and this
-stays on the pending list (ci_time). Its ngspice runs took 332 core-minutes, 41 minutes on 8 cores
-even when packed: bench bracket 89, headroom 71, drift 42 and drift_dies 38 of them.
+the start of `signoff run signoff/pintail.toml`, and the core-minutes of its ngspice runs from the
+same times. The benches overlap and share the 8 cores. The run took 46.4 minutes, over the 45
+minutes that bound it and the 30 minutes that CI aims at (pending item ci_time). Its ngspice runs
+took 429 core-minutes against 332 in the CI run of commit cc5a5bd: bench model, which now takes
+its block benches at five conditions, and bench trim_change add about 70, and the benches that
+did not change ran 10 to 24% longer than there.
 
-| bench | runs (corners and samples) | from (min) | to (min) | span (min) |
-|---|---|---|---|---|
-| drift | 3 (13 transients each) | 0.0 | 8.6 | 8.6 |
-| bracket | 83 (2 transients each) | 0.0 | 14.5 | 14.5 |
-| steps | 1 (13 transients) | 13.6 | 20.3 | 6.7 |
-| headroom | 41 | 13.6 | 25.2 | 11.6 |
-| stab | 3 | 23.4 | 24.0 | 0.7 |
-| startup | 3 (4 transients each) | 23.7 | 31.5 | 7.8 |
-| supply | 1 | 24.0 | 25.6 | 1.6 |
-| model | 3 (3 transients and the block benches, twice at slow and fast) | 24.5 | 29.0 | 4.5 |
-| search_tb | 1 (Icarus, 388 cases) | 25.2 | 30.7 | 5.4 |
-| flow | 1 (the stock flow and two timing runs) | 25.6 | 30.4 | 4.8 |
-| delay | 3 (9 points each) | 28.1 | 33.2 | 5.1 |
-| drift_dies | 4 dies at slow (8 transients each) | 29.1 | 37.2 | 8.1 |
-| tail | 1 (3 transients) | 31.5 | 34.6 | 3.1 |
-| faults (cmfb_bypass: stab; ithr_mirror: bracket; search_last_code: search_tb) | 3 | 37.2 | 40.9 | 3.7 |
+| bench | runs (corners and samples) | from (min) | to (min) | span (min) | core-minutes |
+|---|---|---|---|---|---|
+| bracket | 83 (2 transients each) | 0.0 | 16.6 | 16.6 | 100.8 |
+| drift | 3 (12 transients each) | 0.0 | 9.2 | 9.2 | 46.3 |
+| steps | 1 (13 transients) | 15.5 | 23.2 | 7.7 | 14.5 |
+| headroom | 41 | 15.5 | 28.3 | 12.8 | 80.5 |
+| stab | 3 | 26.3 | 27.5 | 1.2 | 2.2 |
+| startup | 3 (4 transients each) | 26.8 | 36.5 | 9.7 | 26.8 |
+| supply | 1 | 27.5 | 29.1 | 1.6 | 1.6 |
+| model | 3 (3 transients and the block benches at five or six conditions) | 27.6 | 37.4 | 9.8 | 46.9 |
+| search_tb | 1 (Icarus, 388 cases) | 28.3 | 30.0 | 1.7 | |
+| flow | 1 (the stock flow and two timing runs) | 29.1 | 33.7 | 4.6 | |
+| delay | 3 (9 points each) | 30.0 | 37.9 | 7.9 | 25.9 |
+| drift_dies | 4 dies at slow (8 transients each) | 33.7 | 44.0 | 10.3 | 47.2 |
+| tail | 1 (3 transients) | 36.5 | 40.8 | 4.3 | 4.3 |
+| trim_change | 3 (3, 2 and 2 chains of codes) | 37.4 | 43.7 | 6.3 | 27.5 |
+| faults (cmfb_bypass: stab; ithr_mirror: bracket; search_last_code: search_tb) | 3 | 44.0 | 45.8 | 1.8 | 4.4 |
 
 ## 3 Use
 
