@@ -257,8 +257,10 @@ threshold follows. The frequency settles within 3.0 us.
 The code pins t6..t0 drive the trim switches directly, so a code change acts at once, whenever it
 comes. A bank that joins holds no charge and takes its share from the summing node, and the
 series switches put their gate charge on it, so the phase in progress or the next one ends early
-and the frequency takes up to about 2.5 us to settle. No code change gives a runt (a phase under
-40% of a half period) or a second decision in a half period. Bench trim_change steps the code in
+and the frequency takes up to 2.4 us to settle within 0.1% at tt and slow, and longer than the
+bench's 3.4 us for the step from 0 to 127 at fast. No step that the bench runs gives a runt (a
+phase under 40% of a half period) or a second decision in a half period; steps in a low phase or
+near a clk edge were not run. Bench trim_change steps the code in
 the middle of a clk high phase and times every clk and q phase from there against the half period
 of the faster of the two codes (run A).
 
