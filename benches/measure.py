@@ -17,6 +17,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NotSettled(MeasureError):
+    """A settling time asked of a trace whose frequency still moves at its end."""
+
+
 # ---------------------------------------------------------------- waveforms
 def read_columns(path, columns):
     """Read an ngspice 'wrdata' file: pairs of (time, value) columns.
@@ -657,7 +661,7 @@ def settle_time(times, values, level, start, tolerance, final_periods):
         if abs(1.0 / (end - begin) - final) > tolerance * final:
             settled = end
     if settled > periods[-1 - final_periods][1]:
-        raise MeasureError("the frequency is still moving in the periods that set its final value")
+        raise NotSettled("the frequency is still moving in the periods that set its final value")
     return settled - start, final
 
 

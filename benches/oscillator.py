@@ -135,9 +135,10 @@ def other_method(text):
     raise measure.MeasureError("the deck names no integration method")
 
 
-def edge_counter(edges=None):
+def edge_counter(edges=None, done=None):
     """XSPICE ripple counter on clk, held reset while en is low, that raises
-    edges_done at the EDGES-th (or edges-th) rising edge.  It decides only
+    edges_done at the EDGES-th (or edges-th) rising edge, or when the digital
+    net `done` rises if one is given.  It decides only
     when the run stops, with one ngspice stop and no resume (a resume after a
     stop near a fast edge can fail with 'timestep too small'); it drives
     nothing of the macro, and its bridge input draws no current from clk."""
@@ -163,7 +164,8 @@ def edge_counter(edges=None):
         lines.append(f"acount{stage} count_one {source} count_zero count_reset "
                      f"count_q{stage} count_qb{stage} count_tff")
         source = f"count_qb{stage}"
-    lines += [f"adone [count_q{stages - 1}] [edges_done] done_bridge",
+    done = f"count_q{stages - 1}" if done is None else done
+    lines += [f"adone [{done}] [edges_done] done_bridge",
               ".model done_bridge dac_bridge(out_low=0 out_high=1)"]
     return lines
 
@@ -224,10 +226,7 @@ class CodeStep:
     def counter(self):
         """The change signals step_go1, step_go2, ... and the stop signal
         edges_done, each held once set."""
-        lines = edge_counter(self.edge)
-        done = lines.pop(-2)
-        if not done.startswith("adone "):
-            raise measure.MeasureError("edge counter has no done bridge")
+        lines = edge_counter(self.edge, done="step_stop")
         stages = self.edge.bit_length()
         lines += [".model step_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
                   "rise_delay=1e-12 fall_delay=1e-12)",
@@ -242,8 +241,7 @@ class CodeStep:
                       f".model step_delay{index} d_buffer(rise_delay={delay:g} fall_delay=1e-12)",
                       f"amark{index} [step_go{index}] [vt_step{index}] done_bridge"]
         last = len(self.delays)
-        lines += [f"astop step_go{last} step_stop step_span",
-                  "adone [step_stop] [edges_done] done_bridge"]
+        lines.append(f"astop step_go{last} step_stop step_span")
         return lines
 
 

@@ -63,9 +63,7 @@ def step_figures(times, clk, q, vdd, start):
     before = measure.mean_half_before(times, clk, level, start, BEFORE_HALVES)
     try:
         settled, final = measure.settle_time(times, clk, level, start, TOLERANCE, FINAL_PERIODS)
-    except measure.MeasureError as error:
-        if "still moving" not in str(error):
-            raise
+    except measure.NotSettled:
         settled, final = None, None
     faster = before if final is None else min(before, 0.5 / final)
     runts = sum(1 for begin, end in on_q if end - begin < RUNT * faster)

@@ -880,7 +880,17 @@ def test_settle_time_fails_while_the_final_periods_still_move():
     times, clk = edge_train(halves_to_edges(halves))
     with pytest.raises(measure.MeasureError):
         measure.settle_time(times, clk, 0.6, 700e-9, 1e-3, 2)
+    with pytest.raises(measure.NotSettled):
+        measure.settle_time(times, clk, 0.6, 700e-9, 1e-3, 2)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(times, clk, 0.6, 700e-9, 1e-3, 20)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(times, clk, 0.6, 700e-9, 0.0, 2)
+    # too short or garbled is a failure, never a step that has not settled
+    for periods, tolerance in ((20, 1e-3), (2, 0.0)):
+        try:
+            measure.settle_time(times, clk, 0.6, 700e-9, tolerance, periods)
+        except measure.NotSettled:
+            pytest.fail("a short or garbled trace read as not settled")
+        except measure.MeasureError:
+            pass
