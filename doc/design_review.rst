@@ -666,12 +666,14 @@ result.
      - The review's runs at tt.
      - As stated.
    * - AB5
-     - Bench trim_change steps the code only in the middle of a clk high phase; a step in a low
-       phase or near an edge is not run.
-     - Medium
-     - Listed on the pending list (trim_change_positions).
+     - Bench trim_change steps the code only in the middle of a clk high phase. A step just after
+       a clk rising edge, as the trim search makes it, fails: a second decision in that high
+       phase, a runt on clk and q. Steps in a low phase and just before a rise are not run.
+     - High
+     - None built; listed on the pending list (trim_change_positions); datasheet sections 3
+       and 4.6.
      - signoff/pending.
-     - Open.
+     - Open: fails just after a rise.
    * - AB6
      - The rest of the macro with the fourth attempt in place held: phase margins as before,
        250.35 uA at tt, trim steps 0.561 to 0.698%, start-up at tt as before, bracket at slow and

@@ -4,11 +4,7 @@
 current_design pc_search
 
 # ---------------------------------------------------------------- clock
-# The search runs on the oscillator. Code 0 gives 6.48 MHz (77.2 ns high and
-# low) at the fast corner, and with 3% for mismatch and drift a half period
-# is 75 ns. A code change while running may shorten a phase: row
-# trim_change_phase allows 80%, and bench trim_change has measured 51.6%.
-# At half of 75 ns each phase, the period is 75 ns.
+# The search runs on the oscillator's clk. The clock is 75 ns.
 set clk_period 75
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]

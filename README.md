@@ -70,13 +70,13 @@ clk has no runt pulse.
 The figures below are from the CI run of `make check` on a clean clone of commit bb557ad on
 2026-12-26 (46.4 min on 8 cores, over the 45 minutes that bound it; `signoff run signoff/ota.toml`
 SIGNOFF PASS, `signoff run signoff/pintail.toml` SIGNOFF OPEN with every failed row on the pending
-list; later commits change only documents, the pending list's text and plots). In every oscillator bench
-pc_ota is the netlist that Magic extracted from its layout (capacitance only, 835 wiring
-capacitors, 661 fF) and the other blocks are schematics with estimated wire loads. The netlist
-column of signoff's values.csv says "schematic" for these rows; row core_extracted, which counts
-the wiring capacitors of the pc_ota that bench drift simulates, stands in for it (pending item
-core_view). The locked limits are the specification's; rows marked "own" are the project's design
-targets from the reviews.
+list; later commits change documents, comments, the pending list's text, plots and bench code that
+leaves the decks as they were). In every oscillator bench pc_ota is the netlist that Magic extracted
+from its layout (capacitance only, 835 wiring capacitors, 661 fF) and the other blocks are
+schematics with estimated wire loads. The netlist column of signoff's values.csv says "schematic"
+for these rows; row core_extracted, which counts the wiring capacitors of the pc_ota that bench
+drift simulates, stands in for it (pending item core_view). The locked limits are the
+specification's; rows marked "own" are the project's design targets from the reviews.
 
 The table lists the main rows at the three corners (tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V,
 wcs passives; fast: ff, 125 C, 1.32 V, bcs passives). The model column gives the same figure from
@@ -88,9 +88,9 @@ as tt / slow / fast.
 | trim code at 27 C, 1.2 V | | 54 | 16 | 107 | extracted core | 54 / 16 / 107 (search) | |
 | trimmed frequency (MHz) | | 4.0011 | 3.9944 | 3.9972 | extracted core | | |
 | trimmed_tt: error at the nearest code | 0.5% | 0.03% | | | extracted core | | met |
-| drift over -40 to 125 C, 1.08 to 1.32 V | 1.5% | 0.74% | 1.00% | 0.81% | extracted core | | met |
-| accuracy: error from 4.00 MHz over the same | 2% | 0.71% | 1.14% | 0.87% | extracted core | | met |
-| stretch: drift | 0.75% | 0.74% | 1.00% | 0.81% | extracted core | | met at tt, missed by 0.25% (slow) and 0.06% (fast) |
+| drift at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V | 1.5% | 0.74% | 1.00% | 0.81% | extracted core | | met |
+| accuracy: error from 4.00 MHz at the same nine points | 2% | 0.71% | 1.14% | 0.87% | extracted core | | met |
+| stretch: drift | 0.75% | 0.74% | 1.00% | 0.81% | extracted core | | missed at every corner: at tt met at the nine points and missed between them; missed by 0.25% (slow) and 0.06% (fast) at the nine points |
 | own: drift_dies, 4 mismatch dies at slow | 1.5% | | 0.99 to 1.25% | | extracted core | | met |
 | own: supply_shift, f(1.32 V) - f(1.08 V) at 27 C | 0.5% | 0.95% | 1.22% | 0.72% | extracted core | | missed, pending |
 | f at code 0, 27 C, 1.2 V (MHz) | 4.00 or more | 5.280 | 4.381 | 6.476 | extracted core | 5.281 / 4.380 / 6.474 | met |
@@ -129,7 +129,10 @@ as tt / slow / fast.
 | own: f change with OTA tail at 0.8 and 1.2 times | 0.1% | 0.94% | | | extracted core | | missed, pending |
 | own: trim_change_phase, shortest phase after a code change while running | 80% | 53.6% | 51.5% | 53.7% | extracted core | | missed, pending |
 | own: trim_change_settle, settling to 0.1% after a code change (us) | 2 | 2.28 | 2.38 | over 3.4 | extracted core | | missed, pending |
-| own: trim_change_runts, q phases under 40% after a code change | 0 | 0 | 0 | 0 | extracted core | | met |
+| own: trim_change_runts, q phases under 40% after a code change | 0 | 0 | 0 | 0 | extracted core | | met for steps in the middle of a high phase only; a step just after a rising edge fails |
+
+At 1.08 V the frequency is lower between 27 and 125 C than at either end, so the worst drift at tt
+and fast lies between these points and is larger than the table gives.
 
 The drawn core is signed off alone in `signoff/ota.toml` (kind analog).
 
@@ -149,22 +152,22 @@ threshold copy of the bias mirror, which moves the model's I_thr by a fifth, fai
 search_bench (127 failed cases).
 
 The half period at the trim point splits into dV/S, t_over and t_rec as 110.48, 9.59 and 4.90 ns
-(tt), 108.83, 11.03 and 5.31 ns (slow), and 112.61, 8.12 and 4.35 ns (fast). The worst point of
-each corner changes f by -0.74% (tt, 125 C, 1.08 V), -1.00% (slow, -40 C, 1.08 V) and -0.81%
-(fast, 125 C, 1.08 V); in % of the half period, dV/S moves +0.43, -0.12 and +0.48, t_over -0.08,
-+1.31 and -0.03, and t_rec +0.40, -0.18 and +0.36 there. On mismatch dies (`make drift-dies`,
-doc/records/drift_dies.md, the same circuit) 20 dies at slow drift 0.95 to 1.32% (median 1.12%)
-and 10 dies at tt 0.73 to 1.04% (median 0.89%). The decision path, its attempts and the supply
-term block by block are in doc/design-notes.md, sections 18 and 19.
+(tt), 108.83, 11.03 and 5.31 ns (slow), and 112.61, 8.12 and 4.35 ns (fast). The worst of the nine
+points of each corner changes f by -0.74% (tt, 125 C, 1.08 V), -1.00% (slow, -40 C, 1.08 V) and
+-0.81% (fast, 125 C, 1.08 V); in % of the half period, dV/S moves +0.43, -0.12 and +0.48, t_over
+-0.08, +1.31 and -0.03, and t_rec +0.40, -0.18 and +0.36 there. On mismatch dies (`make drift-dies`,
+doc/records/drift_dies.md, the same circuit) 20 dies at slow drift 0.95 to 1.32% (median 1.12%) and
+10 dies at tt 0.73 to 1.04% (median 0.89%). The decision path, its attempts and the supply term
+block by block are in doc/design-notes.md, sections 18 and 19.
 
 The model, the trim search and the production trim procedure are described in the datasheet,
 `doc/datasheet.md`. The model takes its parameters at 27 C and 1.2 V, with temperature and supply
 coefficients for every term, and is within 0.25% of the transistors at codes 0, 64 and 127 at each
 corner's own temperature and supply; the trim search lands on the model's nearest code at each.
 Through the stock OpenROAD flow the search takes 939 standard cells and routes with no violation.
-A code change while the oscillator runs acts at once and shortens a phase to about half a half
-period; four attempts at a protection were reviewed and none was built (doc/design-notes.md,
-section 20).
+A code change while the oscillator runs acts at once; a change just after a clk rising edge, as
+the trim search makes it, gives a runt on clk (datasheet section 4.6). Four attempts at a
+protection were reviewed and none was built (doc/design-notes.md, section 20).
 
 The plot below (generated by `doc/plot_drift.py` from the same run) shows the trimmed frequency
 over temperature and supply at each corner, against the 4.00 MHz +- 2% band.
@@ -237,17 +240,15 @@ The project needs these tools, which are installed on the project's machines and
   ihp-sg13g2) for the trim search's layout and timing.
 - Python 3 with pytest, NumPy and the klayout module; matplotlib for the plots in doc/.
 
-The trim search `rtl/pc_search.sv` is taken to layout by the kit's stock OpenROAD flow on
-ihp-sg13g2 with the sg13g2_stdcell cells. `flow/run.sh` runs the flow's `make finish` in
-`build/flow/` (or a folder given as its argument) on two cores with a fixed seed, then times the
-routed design once at each corner, each loaded alone, with the flow's extracted parasitics and
-derates of 0.95 early and 1.05 late on cell and net delays. The clock is 75 ns: code 0 runs at up
-to 6.48 MHz at the fast corner, a 75 ns half period with 3% for mismatch and drift, and a code change
-while running may shorten a phase to about half of that (bench trim_change). start, win and rst_n are asynchronous, so they have no
-input delay, a 20 ns bound and no hold check; the outputs get 40% of the period. The flow's own
-`make lvs` fails as installed and is not run. Bench flow (`benches/flow.py`) prints
-route_violations, slack_slow_ns and slack_fast_ns, the smaller of the worst setup and hold slack
-at 1.08 V, 125 C and at 1.32 V, -40 C.
+The trim search `rtl/pc_search.sv` is taken to layout by the kit's stock OpenROAD flow on ihp-sg13g2
+with the sg13g2_stdcell cells. `flow/run.sh` runs the flow's `make finish` in `build/flow/` (or a
+folder given as its argument) on two cores with a fixed seed, then times the routed design once at
+each corner, each loaded alone, with the flow's extracted parasitics and derates of 0.95 early and
+1.05 late on cell and net delays. The clock is 75 ns. start, win and rst_n are asynchronous, so they
+have no input delay, a 20 ns bound and no hold check; the outputs get 40% of the period. The flow's
+own `make lvs` fails as installed and is not run. Bench flow (`benches/flow.py`) prints
+route_violations, slack_slow_ns and slack_fast_ns, the smaller of the worst setup and hold slack at
+1.08 V, 125 C and at 1.32 V, -40 C.
 
 ## 4 Repository
 

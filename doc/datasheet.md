@@ -45,8 +45,8 @@ The 7-bit code k adds binary-weighted units of Cu to each bank, so frequency fal
 When en rises, the bias starts with the reversal switches in reset. The block pc_vi raises run once
 the reference current has passed about 70% and a timer of about 3 us has run out. The first ramp
 starts from the middle of the step, so the first clk edge follows within a half period. When en
-falls during a clk high phase, that phase ends at its own decision, so clk never carries a runt
-pulse.
+falls during a clk high phase, that phase ends at its own decision, so clk carries no runt pulse
+then.
 
 ## 2 Pins
 
@@ -71,7 +71,7 @@ The figures in section 4 hold under the conditions below.
 | vref | | 0.30 | | V |
 | vref source impedance | | 10 | | kohm |
 | clk load | | | 100 | fF |
-| trim code change | at any time; while running it shortens one phase (section 4.6) | | | |
+| trim code change | with en low, or while running (section 4.6). A change just after a clk rising edge can end that high phase as a runt. | | | |
 
 The process corners are tt, slow (ss devices, -40 C, 1.08 V, high-resistance and high-capacitance
 passives) and fast (ff devices, 125 C, 1.32 V, low-resistance and low-capacitance passives). The
@@ -98,11 +98,11 @@ conditions in the table (at slow and fast they are taken again at 27 C and 1.2 V
 | frequency at the trimmed code | 27 C, 1.2 V | extracted | 3.9944 | 3.9972 | 4.0011 | MHz | A |
 | | | schematic | 3.9945 | 3.9991 | 4.0076 | MHz | B |
 | | | model, the search's code | 3.9964 | 3.9984 | 3.9984 | MHz | A |
-| drift from the trimmed frequency | -40 to 125 C, 1.08 to 1.32 V | extracted | | 0.74 | 1.00 | % | A |
+| drift from the trimmed frequency | at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V | extracted | | 0.74 | 1.00 | % | A |
 | | | schematic | | 0.70 | 0.98 | % | B |
 | | the same, 20 dies at slow and 10 at tt | extracted | 0.73 | 0.89 | 1.32 | % | C |
 | change from 1.08 to 1.32 V at 27 C (supply_shift) | trimmed code | extracted | 0.72 | 0.95 | 1.22 | % | A |
-| error from 4.00 MHz after trim | -40 to 125 C, 1.08 to 1.32 V | extracted | | 0.71 | 1.14 | % | A |
+| error from 4.00 MHz after trim | at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V | extracted | | 0.71 | 1.14 | % | A |
 | | | schematic | | 0.72 | 0.90 | % | B |
 | frequency at code 0 | 27 C, 1.2 V | extracted | 4.381 | 5.280 | 6.476 | MHz | A |
 | | | schematic | 4.395 | 5.301 | 6.509 | MHz | B |
@@ -111,7 +111,7 @@ conditions in the table (at slow and fast they are taken again at 27 C and 1.2 V
 | | | schematic | 2.510 | 3.040 | 3.745 | MHz | B |
 | | | model | 2.513 | 3.037 | 3.738 | MHz | A |
 | trim step, codes 0-1 and each major carry | tt, 27 C, 1.2 V | extracted | 0.561 | | 0.698 | % | A |
-| first clk edge after en rises | code 64, own corner | extracted | 3.34 | 4.02 | 4.87 | us | A |
+| first clk edge after en rises (the first period runs long, section 6) | code 64, own corner | extracted | 3.34 | 4.02 | 4.87 | us | A |
 | | | schematic | 3.34 | 4.02 | 4.87 | us | B |
 | | | model | 3.37 | 4.04 | 4.94 | us | A |
 | first clk edge after a 2 us supply ramp | code 64, own corner | extracted | 2.39 | 3.33 | 4.38 | us | A |
@@ -120,14 +120,16 @@ conditions in the table (at slow and fast they are taken again at 27 C and 1.2 V
 | model against transistors | codes 0, 64, 127, own corner, parameters there | model | | 0.06 | 0.20 | % | A |
 | | the same, parameters from 27 C, 1.2 V and coefficients | model | | 0.06 | 0.25 | % | A |
 
-The supply current at fast (391 uA, schematic) is above the 300 uA that the specification sets at
-typical only. The stretch row for drift, 0.75%, is met at tt (0.74%) and missed at slow (1.00%)
-and fast (0.81%). The other stretch row, oscillation at 1.0 V at slow, 27 C, holds (6 cycles in 2
-us, run A). In 40 mismatch samples at slow and fast, code 0 stays above and code 127 below 4.00 MHz
-(least f0 4.296 MHz at slow and 6.366 MHz at fast, most f127 2.555 and 3.803 MHz, run A). The
-frequency rises with supply: from 1.08 to 1.32 V at 27 C it moves 0.95% at tt, 1.22% at slow and
-0.72% at fast (run A), more than the 0.5% that the project aims at (doc/design-notes.md, sections
-18 and 19).
+At 1.08 V the frequency is lower between 27 and 125 C than at either end, so the worst drift at tt
+and fast lies between these points and is larger than the table gives. The supply current at fast
+(391 uA, schematic) is above the 300 uA that the specification sets at typical only. The stretch row
+for drift, 0.75%, is missed at every corner: at slow (1.00%) and fast (0.81%) at the nine points,
+and at tt, where it is met at the nine points (0.74%), between them. The other stretch row,
+oscillation at 1.0 V at slow, 27 C, holds (6 cycles in 2 us, run A). In 40 mismatch samples at slow
+and fast, code 0 stays above and code 127 below 4.00 MHz (least f0 4.296 MHz at slow and 6.366 MHz
+at fast, most f127 2.555 and 3.803 MHz, run A). The frequency rises with supply: from 1.08 to 1.32 V
+at 27 C it moves 0.95% at tt, 1.22% at slow and 0.72% at fast (run A), more than the 0.5% that the
+project aims at (doc/design-notes.md, sections 18 and 19).
 
 The plot below (run A, generated by doc/plot_drift.py) shows the trimmed frequency at each corner
 over temperature and supply against the 4.00 MHz +-2% band.
@@ -137,9 +139,10 @@ over temperature and supply against the 4.00 MHz +-2% band.
 ### 4.1 Frequency against supply and temperature
 
 After the trim at 27 C and 1.2 V the frequency rises with supply and moves little with temperature.
-The slopes in the table are chords over the whole range, in terms of the trimmed frequency, taken
-from the nine drift points of each corner at its trimmed code (run D). df/dV is taken at 27 C and
-df/dT at 1.2 V, and the range beside each spans the three temperatures or supplies.
+The slopes in the table are chords over the nine drift points of each corner, in terms of the
+trimmed frequency, at its trimmed code (run D). df/dV is taken at 27 C and df/dT at 1.2 V, and the
+range beside each spans the three temperatures or supplies of the nine points; the frequency
+between the points is not in them (section 4).
 
 | corner | code | df/dV at 27 C (%/V) | df/dV, -40 to 125 C (%/V) | df/dT at 1.2 V (ppm/K) | df/dT, 1.08 to 1.32 V (ppm/K) |
 |---|---|---|---|---|---|
@@ -147,9 +150,9 @@ df/dT at 1.2 V, and the range beside each spans the three temperatures or suppli
 | slow | 16 | +5.07 | +5.07 to +5.60 | +8.2 | +6.5 to +9.4 |
 | fast | 107 | +2.98 | +2.98 to +4.68 | -12.1 | -23.8 to -1.7 |
 
-The supply term dominates. The 0.24 V range moves the frequency by 0.7 to 1.3%, while the 165 K
-range moves it by 0.2% at most at 1.2 V and 0.4% at most at 1.08 or 1.32 V. The nine frequencies
-of each corner are listed in doc/records/characteristics.md.
+The supply term dominates. Over the nine points the 0.24 V range moves the frequency by 0.7 to 1.3%,
+while the 165 K range moves it by 0.2% at most at 1.2 V and 0.4% at most at 1.08 or 1.32 V. The nine
+frequencies of each corner are listed in doc/records/characteristics.md.
 
 ### 4.2 Duty cycle
 
@@ -255,13 +258,14 @@ threshold follows. The frequency settles within 3.0 us.
 ### 4.6 Code changes while running
 
 The code pins t6..t0 drive the trim switches directly, so a code change acts at once, whenever it
-comes. A bank that joins holds no charge and takes its share from the summing node, and the
-series switches put their gate charge on it, so the phase in progress or the next one ends early
-and the frequency takes up to 2.4 us to settle within 0.1% at tt and slow, and longer than the
-bench's 3.4 us for the step from 0 to 127 at fast. No step that the bench runs gives a runt (a
-phase under 40% of a half period) or a second decision in a half period; steps in a low phase or
-near a clk edge were not run. Bench trim_change steps the code in
-the middle of a clk high phase and times every clk and q phase from there against the half period
+comes. A bank that joins holds no charge and takes its share from the summing node, and the series
+switches put their gate charge on it, so the phase in progress or the next one ends early and the
+frequency takes up to 2.4 us to settle within 0.1% at tt and slow, and longer than the bench's 3.4
+us for the step from 0 to 127 at fast. A step in the middle of a high phase gives no runt (a phase
+under 40% of a half period). A step just after a clk rising edge, as the trim search makes it,
+fails: the comparator decides a second time in that high phase, so clk carries a runt and a short
+period. Steps in a low phase and just before a rise were not run. Bench trim_change steps the code
+in the middle of a clk high phase and times every clk and q phase from there against the half period
 of the faster of the two codes (run A).
 
 | step | tt phase | tt settled (us) | slow phase | slow settled (us) | fast phase | fast settled (us) |
@@ -277,10 +281,8 @@ tt, 115.36 ns at slow and 77.35 ns at fast for code 0, and the settled half peri
 code otherwise) and the time until every later period is within 0.1% of the final frequency.
 
 The shortest phase is below the 80% that the project aims at (rows trim_change_phase and
-trim_change_settle, section 9). Logic clocked by clk must therefore take a phase of about half a
-half period after a code change: the trim search is timed at a 75 ns clock (section 7). Firmware
-that re-trims in the field sees the same phases: the 63 to 64 carry is as short as the largest
-step at slow.
+trim_change_settle, section 9). Logic clocked by clk must tolerate a runt after a code change, and
+firmware that re-trims while running sees the same.
 
 ## 5 Trim range and step
 
@@ -300,12 +302,13 @@ loss; it was not made again, and section 8 gives the present model at codes 0, 6
 
 ## 6 Start-up, supply current and clock load
 
-After en rises, the first clk edge comes within the times of section 4, at most 4.87 us at
-slow. Most of that is the release timer of pc_vi, which lets both common-mode loops settle from any
-starting state. No clk edge comes before run rises, and no clk phase is shorter than 40% of a half
-period after en rises, after a supply ramp or after short en low pulses (rows
-startup_early_edges and startup_runts, run A). The plot shows clk, run and outp after en rises at
-code 64 (run A, generated by doc/plot_startup.py).
+After en rises, the first clk edge comes within the times of section 4, at most 4.87 us at slow.
+Most of that is the release timer of pc_vi, which lets both common-mode loops settle from any
+starting state. The frequency figures are means over settled periods. The first clk period after the
+first edge runs longer, most at slow, -40 C, 1.08 V. No clk edge comes before run rises, and no clk
+phase is shorter than 40% of a half period after en rises, after a supply ramp or after short en low
+pulses (rows startup_early_edges and startup_runts, run A). The plot shows clk, run and outp after
+en rises at code 64 (run A, generated by doc/plot_startup.py).
 
 ![start-up after en rising](startup.png)
 
@@ -374,8 +377,7 @@ count, because each window's count lies within one count of f*W. The worst trimm
 
 Through the kit's stock OpenROAD flow the search takes 939 standard cells. Routed, it has no
 detailed-route violation and a worst slack of 0.499 ns at 1.08 V, 125 C and 0.176 ns at 1.32 V,
--40 C, with a 5% derate on a 75 ns clock (run A). The clock is half the fast corner's code-0 half
-period: a code change while running shortens a phase to about half a half period (section 4.6).
+-40 C, with a 5% derate on a 75 ns clock (run A).
 
 ## 8 Model
 
@@ -449,7 +451,7 @@ doc/design-notes.md, sections 12 and 13.
 | supply_shift: f change from 1.08 to 1.32 V at 27 C | 1.22% at slow (tt 0.95, fast 0.72), after three attempts | 0.5% |
 | trim_change_phase: shortest phase after a code change while running | 51.5% at slow (tt 53.6%, fast 53.7%), after four attempts | 80% of the faster code's half period |
 | trim_change_settle: time to settle within 0.1% after a code change | over 3.4 us at fast (tt 2.28, slow 2.38 us), after four attempts | 2 us |
-| trim_change_positions: code steps in a clk low phase or near a clk edge | not run; bench trim_change steps mid-ramp in a high phase | a figure |
+| trim_change_positions: code steps just after a clk rising edge, in a low phase or just before a rise | just after a rise fails: a second decision in that high phase, a runt on clk and q; in a low phase and just before a rise not run (bench trim_change steps mid-ramp in a high phase) | a figure |
 | reversal_step: outp step at a current reversal | 1.91 mV at slow (tt 0.74, fast 0.59) | 1 mV |
 | decision_delay: t_d from threshold crossing to reversal | 4.59 ns at slow (tt 4.08, fast 3.93) | 2 ns |
 | decision_delay_spread: t_d over -40 to 125 C | 0.83 ns at slow (tt 0.63, fast 0.59) | 0.2 ns |

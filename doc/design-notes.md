@@ -544,11 +544,11 @@ source. The ways on are a clear bank that already holds its share of charge with
 switch on the output (a parked plate from a low-impedance buffered level, with both gates of each
 switch driven by one node) and a summing-node servo that returns common-mode charge without
 moving the differential ramp. trim_change_phase, trim_change_settle and the planted fault of a
-register bypass stay on the pending list; trim_change_runts is met by the circuit as built.
+register bypass stay on the pending list; trim_change_runts is met by the circuit as built for
+steps in the middle of a high phase, and a step just after a clk rising edge fails (datasheet
+section 4.6, pending item trim_change_positions).
 
-The trim search's flow is timed at a 75 ns clock: the fast corner's code-0 half period, 75 ns
-with 3% for mismatch and drift, shortened to the 51.6% that bench trim_change measured is 38.7 ns,
-and the search's logic is clocked on rising edges only.
+The trim search's flow is timed at a 75 ns clock.
 
 ## 21 Bench time with the code-change bench
 
